@@ -1,0 +1,87 @@
+# Caurel build: netlists from xschem, the DAC array, the control's co-simulation library, then sign-off.
+SHELL := /bin/bash
+export PDK ?= ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists dac-array cosim control-smoke switch-sweep sampling kickback test convert clean
+
+all: netlists dac-array cosim
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# Runs that start together need their own undo store, so that xschem does not exit early.
+build/netlist/%.spice: xschem/%.sch | build/netlist
+	@mkdir -p $${HOME:-/root}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
+
+build/netlist:
+	mkdir -p $@
+
+# DAC ARRAY
+dac-array: spice/dac_array.spice
+
+spice/dac_array.spice: spice/dac_array.tcl
+	tclsh $< > $@.tmp && mv $@.tmp $@
+
+# CO-SIMULATION LIBRARY
+cosim: build/cosim/sar_cosim.so
+
+# ngspice exits 0 even when Verilator fails, so the old library is removed first.
+build/cosim/sar_cosim.so: rtl/sar_control.sv rtl/sar_cosim.v
+	mkdir -p build/cosim
+	cd build/cosim && rm -f sar_cosim.so && ngspice vlnggen $(abspath rtl/sar_cosim.v) $(abspath rtl/sar_control.sv) > vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen wrote no $@ (see build/cosim/vlnggen.log)"; exit 1; }
+
+# CONTROL SMOKE TEST
+# ngspice does not expand $$ROOT in the d_cosim model line, so the run uses copies with the path filled in.
+SMOKE := build/control_smoke
+control-smoke: build/cosim/sar_cosim.so
+	mkdir -p $(SMOKE)/spice
+	printf 'set num_threads=1\nset ng_nomodcheck\n' > $(SMOKE)/.spiceinit
+	for model in psp103 r3_cmc mosvar; do echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$model.osdi"; done >> $(SMOKE)/.spiceinit
+	sed 's|$$ROOT|$(CURDIR)|g' spice/sar_control.spice > $(SMOKE)/spice/sar_control.spice
+	sed 's|$$ROOT|$(CURDIR)/$(SMOKE)|g' benches/design/control_smoke.sp > $(SMOKE)/control_smoke.sp
+	cd $(SMOKE) && SPICE_USERINIT_DIR=$(CURDIR)/$(SMOKE) ngspice -b control_smoke.sp > control_smoke.log 2>&1; status=$$?; grep -E '^(code =|ERROR)' control_smoke.log; exit $$status
+
+# DESIGN RUNS
+# Outside CI. Each corner's log is kept in build/design, and a failed run fails the target.
+DESIGN_CORNERS := slow_cold typical fast_hot
+FIGURE_LINES := '^[a-z_0-9]+ += '
+
+# $(call design_run,BENCH,CORNERS,LINES)
+define design_run
+	status=0; for corner in $(2); do \
+	  SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/$$corner.inc benches/design/$(1).sp \
+	    > build/design/$(1).$$corner.log 2>&1 || status=1; \
+	  grep -E $(3) build/design/$(1).$$corner.log | sed "s/^/$$corner: /"; done; exit $$status
+endef
+
+switch-sweep: | build/design
+	$(call design_run,switch_sweep,slow_cold typical,$(FIGURE_LINES))
+
+sampling: netlists dac-array | build/design
+	$(call design_run,sampling,$(DESIGN_CORNERS),$(FIGURE_LINES))
+
+kickback: netlists dac-array | build/design
+	$(call design_run,kickback,$(DESIGN_CORNERS),'^(zero|full|mid|settling|charge|kickback)')
+
+build/design:
+	mkdir -p $@
+
+# SIGN-OFF
+test: all
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+convert: all
+	signoff sim signoff/caurel.toml convert --corner typical
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+Caurel convert: eight DC inputs at code centres, whole converter on transistors
+
+* CODES UNDER TEST
+* Each mid-scale code follows a code near an end, so the input switches must slew a full half.
+.param code0=2 code1=131 code2=253 code3=112 code4=4 code5=200 code6=251 code7=56
+.param lsb={2*vref/256}
+.param cm=0.6
+.param tclk=25n tconv=250n
+* Inputs change 120 ns after each sampling instant, well inside the next track phase.
+.param tstep=320n tedge=1n
+
+* SUPPLY
+vvdd vdd_source 0 {vdd}
+rvdd vdd_source vdd 1
+
+.include converter_fixture.spice
+
+* DIFFERENTIAL INPUT
+.param d0={(code0-127.5)*lsb/2} d1={(code1-127.5)*lsb/2} d2={(code2-127.5)*lsb/2} d3={(code3-127.5)*lsb/2}
+.param d4={(code4-127.5)*lsb/2} d5={(code5-127.5)*lsb/2} d6={(code6-127.5)*lsb/2} d7={(code7-127.5)*lsb/2}
+vinp vinp_source 0 pwl(0 {cm+d0}
++ {tstep} {cm+d0} {tstep+tedge} {cm+d1}
++ {tstep+tconv} {cm+d1} {tstep+tconv+tedge} {cm+d2}
++ {tstep+2*tconv} {cm+d2} {tstep+2*tconv+tedge} {cm+d3}
++ {tstep+3*tconv} {cm+d3} {tstep+3*tconv+tedge} {cm+d4}
++ {tstep+4*tconv} {cm+d4} {tstep+4*tconv+tedge} {cm+d5}
++ {tstep+5*tconv} {cm+d5} {tstep+5*tconv+tedge} {cm+d6}
++ {tstep+6*tconv} {cm+d6} {tstep+6*tconv+tedge} {cm+d7})
+vinn vinn_source 0 pwl(0 {cm-d0}
++ {tstep} {cm-d0} {tstep+tedge} {cm-d1}
++ {tstep+tconv} {cm-d1} {tstep+tconv+tedge} {cm-d2}
++ {tstep+2*tconv} {cm-d2} {tstep+2*tconv+tedge} {cm-d3}
++ {tstep+3*tconv} {cm-d3} {tstep+3*tconv+tedge} {cm-d4}
++ {tstep+4*tconv} {cm-d4} {tstep+4*tconv+tedge} {cm-d5}
++ {tstep+5*tconv} {cm-d5} {tstep+5*tconv+tedge} {cm-d6}
++ {tstep+6*tconv} {cm-d6} {tstep+6*tconv+tedge} {cm-d7})
+
+.tran 50p 2300n
+.save v(vdd) v(vref_source) v(vinp_source) v(vinn_source) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref) i(v.xadc.vlogic)
+
+.control
+run
+let threshold = v(vdd)[0]/2
+let lsb = 2*v(vref_source)[0]/256
+let worst = 0
+let k = 0
+while k < 8
+  let edge = k + 1
+  meas tran tvalid when v(valid)=$&threshold rise=$&edge
+
+  * ideal code of the input held at this conversion's sampling instant, 200 ns before VALID
+  let tsample = tvalid - 210n
+  meas tran input_p find v(vinp_source) at=$&tsample
+  meas tran input_n find v(vinn_source) at=$&tsample
+  let ideal = floor((input_p - input_n)/lsb + 128)
+  let tread = tvalid + 5n
+  let code = 0
+  foreach bit 7 6 5 4 3 2 1 0
+    meas tran level find v(dout$bit) at=$&tread
+    let code = 2*code + (level gt threshold)
+    unlet level
+  end
+
+  let error = abs(code - ideal)
+  if error gt worst
+    let worst = error
+  end
+  echo code_$&k = $&code ideal_$&k = $&ideal
+  unlet tvalid input_p input_n
+  let k = k + 1
+end
+echo error_lsb = $&worst
+
+* POWER
+* Four whole conversions in the middle of the run; the logic branch is left out.
+meas tran ivdd avg i(vvdd) from=1000n to=2000n
+meas tran ilogic avg i(v.xadc.vlogic) from=1000n to=2000n
+meas tran ivref avg i(vvref) from=1000n to=2000n
+let power_mw = ((-ivdd - ilogic) * v(vdd)[0] - ivref * v(vref_source)[0]) * 1e3
+echo power_mw = $&power_mw
+.endc
+.end

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and saw only the
+requirements and the plan. They worked concrete cases by hand with the kit's numbers and reported
+only faults they could show. A second review of the plan added cases S1 to S3. Every fix below is
+in the plan or in the design, and each row names the test or run that covers it. Where that test
+does not exist yet, the row says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss, 1.08 V, -40 C, input at the centre of code 144 after a conversion that left the N halves
+       at ground and VREF. Minimum-length input switches sit below threshold, a 64-unit half stalls
+       near 0.41 V after 50 ns and the code is about 7 LSB off, depending on the previous code.
+     - blocks codes, risks SNDR
+     - Input switch length chosen from a conductance sweep against L at slow_cold, sized for
+       0.5 LSB settling from either rail in 40 ns and R_on C at most 0.5 ns at slow_cold.
+     - Switch sweep (``make switch-sweep``), track settling in the sampling run (``make sampling``),
+       convert bench at slow_cold with mid-scale inputs after end-of-range codes. The model's
+       track-error block run is not built.
+   * - R2
+     - Every driver is an inverter with one input, so at the start state 255 of 256 units sit at
+       VREF, the top plates go to about 1.06 V and every DOWN step is common mode.
+     - blocks codes
+     - Cells of halves that start at ground invert D first (``dac_cell_ground``), so one DOWN line
+       moves both halves of a pair.
+     - Convert bench at every corner.
+   * - R3
+     - With INP on TOPP and the bit taken from Q, the centre of code 252 gives bit 7 = 0 and the
+       code ends at 0 or 3.
+     - blocks codes
+     - INP is TOPN and INN is TOPP. Q high sets the bit and selects DOWN_N[j]. The model will use
+       the same convention.
+     - Convert bench inputs near both ends. The agreement bench is not built.
+   * - R4
+     - Bit 0 is registered on the same edge at which DOUT loads the SAR register, so DOUT[0] is
+       stale and the centre of code 145 reads 144.
+     - risks codes (hidden)
+     - DOUT takes SAR[7:1] and DECISION directly at rise 0.
+     - Convert bench (error of 0 expected at typical). The logic bench is not built.
+   * - R5
+     - d_cosim starts every output at 0, and VALID could pulse at the first cycle 0 after reset
+       with DOUT at its reset value, so the ripple bench would count a code 0.
+     - risks supply ripple, codes
+     - RST_N through a synchroniser, SAMPLE high and VALID low in reset, VALID only after a complete
+       conversion, benches hold RST_N low for more than three cycles and count from the first VALID.
+     - Ripple and convert benches. The Icarus reset test and the logic bench are not built.
+   * - R6
+     - PD in cycle 5 keeps the comparator firing, and on exit the control resumes at cycle 5 with
+       floating top plates.
+     - minor
+     - CMP_CLK = not CLK and CMP_EN and not PD. PD forces QB high and Q low. PD exit restarts at
+       cycle 0 and VALID waits for a whole conversion.
+     - Decision bench PD pulse. The logic bench's PD sequence is not built.
+   * - R7
+     - At the operating point the symmetric NAND latch solves to Q = QB = VDD/2, so a delay to Q
+       crossing VDD/2 reads near zero, or Q never moves after PD.
+     - risks decision time
+     - The decision bench pulses PD, sets the latch with a decision at the opposite overdrive, then
+       times the next decision at 1 mV, for each polarity, and prints the worse one.
+     - Decision bench.
+   * - R8
+     - With the clock low the tail is off, and with it high and balanced inputs the operating point
+       is metastable, so a plain .noise run of the comparator means nothing.
+     - minor
+     - .noise on a copy of the comparator held in its integration phase with the latch pair open,
+       integrated over the integration time and labelled an estimate.
+     - The model's noise block run, not built yet.
+   * - R9
+     - A 2.0 Vppd tone spans all 256 codes, so an offset clips one peak. The review model gives
+       45.7 dB at 12 mV, while a mismatch-free model reads 49.3 dB.
+     - risks SNDR
+     - Offset designed for 2.5 mV sigma. The model bench also prints the SNDR at a 7.5 mV offset,
+       and the datasheet shows SNDR against offset.
+     - Offset bench. The model bench's sndr_offset_db is not built.
+   * - R10
+     - About 100 whole-converter conversions a sign-off run at 0.5 to 1.5 min each may pass the
+       30 min time-out of a run.
+     - risks CI
+     - One conversion is timed on the first typical convert run and recorded in the README.
+       Circuit faults are aimed at short benches.
+     - Recorded conversion time and CI run time in the README.
+   * - R11
+     - A pair of 3.4 um2 gives about 3.1 mV sigma and fails the 3 mV stretch row in most 30-sample
+       runs.
+     - minor
+     - Input pair W x L at least 5 um2 with L at least 0.5 um (2.5 mV design point).
+     - Offset bench, 30 samples at typical.
+   * - S1
+     - The top-plate switches work at VX = 0.70 V, where a gate conducts worst at slow_cold. With an
+       8 ns path a 2 MHz, 1 V peak input puts about 100 mV across the switch and about -44 dBc of
+       third harmonic, which a model that takes only the input switch's error would miss.
+     - risks SNDR
+     - The top switches get a time constant and linearity budget at slow_cold. The model must take
+       the track error from a transient run of the whole sampling network (top switches and the
+       previous DAC state included), at the test frequency.
+     - Top switch budget in the DAC design note. The model's track-error run is not built and its
+       rule stands with the model's row in ``signoff/pending``.
+   * - S2
+     - PD rising 1 ns after rise 8 with an input of code 131 forces Q low at once, while a PD that
+       reaches the control through a synchroniser arrives after rise 0, so DOUT reads 128 and VALID
+       rises for a cut conversion.
+     - risks codes, PD is specified
+     - PD resets the control as RST_N does, asserted asynchronously and released through the
+       synchroniser.
+     - The logic bench must force DECISION low with PD and assert PD at arbitrary times within a
+       cycle. It is not built and stands in ``signoff/pending``.
+   * - S3
+     - The offset and decision rows are marked extracted, but the configuration is of kind models,
+       which judges schematics. A drawn comparator 40 % slower than its schematic, or with an LVS
+       error, would pass every row.
+     - risks decision time, offset
+     - The drawn comparator gets a configuration of kind analog that judges decision_time and both
+       offset rows on the extracted netlist, with DRC and LVS, at the same limits and corners.
+     - Not built. Until the layout exists these rows run on the schematic and the README labels
+       their figures schematic. The drawn comparator stands in ``signoff/pending``.

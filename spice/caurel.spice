@@ -1,0 +1,67 @@
+* Caurel 8-bit 4 MS/s differential SAR ADC
+.subckt caurel VDD VSS VREF VINP VINN CLK RST_N PD DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID
+
+* CLOCK AND CONTROL
+xclock VDD VSS CLK CMP_EN PD CLK_LOGIC CMP_CLK clock_buffer
+* Current probe on the logic's supply branch, so benches can tell analog power from logic power.
+vlogic VDD VDD_LOGIC 0
+xcontrol VDD_LOGIC VSS CLK_LOGIC RST_N PD DECISION SAMPLE CMP_EN
++ DOWN_P6 DOWN_P5 DOWN_P4 DOWN_P3 DOWN_P2 DOWN_P1 DOWN_P0
++ DOWN_N6 DOWN_N5 DOWN_N4 DOWN_N3 DOWN_N2 DOWN_N1 DOWN_N0
++ DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID sar_control
+
+* SAMPLING PHASES
+xphase VDD VSS SAMPLE TOP TOP_B TRACK TRACK_B DRIVE DRIVE_B phase_generator
+
+* REFERENCE
+xvx VREF VSS VX vx_reference
+
+* DAC ARRAYS
+* The N side takes the DOWN lines the other way round: DOWN_P lowers TOPP and raises TOPN.
+xdacp VDD VSS VREF VINP TOPP
++ DOWN_P6 DOWN_P5 DOWN_P4 DOWN_P3 DOWN_P2 DOWN_P1 DOWN_P0
++ DOWN_N6 DOWN_N5 DOWN_N4 DOWN_N3 DOWN_N2 DOWN_N1 DOWN_N0
++ TRACK TRACK_B DRIVE DRIVE_B dac_array
+xdacn VDD VSS VREF VINN TOPN
++ DOWN_N6 DOWN_N5 DOWN_N4 DOWN_N3 DOWN_N2 DOWN_N1 DOWN_N0
++ DOWN_P6 DOWN_P5 DOWN_P4 DOWN_P3 DOWN_P2 DOWN_P1 DOWN_P0
++ TRACK TRACK_B DRIVE DRIVE_B dac_array
+xtop VDD VSS VX TOPP TOPN TOP TOP_B top_switch
+
+* COMPARATOR
+* Sampling inverts the input, so INP is TOPN.
+xcomparator VDD VSS CMP_CLK PD TOPN TOPP DECISION DECISION_B comparator
+
+* WIRE LOADS
+* Estimates for a 150 x 150 um macro at about 0.2 fF/um on Metal2 and Metal3.
+cw_topp TOPP VSS 30f
+cw_topn TOPN VSS 30f
+cw_vx VX VSS 20f
+cw_cmp_clk CMP_CLK VSS 8f
+cw_decision DECISION VSS 6f
+cw_clk_logic CLK_LOGIC VSS 15f
+cw_cmp_en CMP_EN VSS 5f
+cw_sample SAMPLE VSS 10f
+cw_top TOP VSS 20f
+cw_top_b TOP_B VSS 20f
+cw_track TRACK VSS 30f
+cw_track_b TRACK_B VSS 30f
+cw_drive DRIVE VSS 30f
+cw_drive_b DRIVE_B VSS 30f
+cw_down_p6 DOWN_P6 VSS 12f
+cw_down_p5 DOWN_P5 VSS 12f
+cw_down_p4 DOWN_P4 VSS 12f
+cw_down_p3 DOWN_P3 VSS 12f
+cw_down_p2 DOWN_P2 VSS 12f
+cw_down_p1 DOWN_P1 VSS 12f
+cw_down_p0 DOWN_P0 VSS 12f
+cw_down_n6 DOWN_N6 VSS 12f
+cw_down_n5 DOWN_N5 VSS 12f
+cw_down_n4 DOWN_N4 VSS 12f
+cw_down_n3 DOWN_N3 VSS 12f
+cw_down_n2 DOWN_N2 VSS 12f
+cw_down_n1 DOWN_N1 VSS 12f
+cw_down_n0 DOWN_N0 VSS 12f
+cw_vinp VINP VSS 25f
+cw_vinn VINN VSS 25f
+.ends caurel

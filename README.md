@@ -1,0 +1,89 @@
+# Caurel
+
+Caurel is an 8-bit, 4 MS/s fully differential SAR ADC hard macro on IHP SG13G2 (sg13_lv devices) for the readout channel of a sensor chip. It converts a 2.0 Vppd input around a 0.6 V common mode against a 1.0 V reference, from a 1.2 V supply (1.08 to 1.32 V) at -40 to 85 C, in ten cycles of a 40 MHz clock. The macro sits beside the chip's logic and shares its supply, so the design keeps that supply's noise out of the codes: the comparator and the sampling switches see supply ripple only as common mode, and VREF feeds nothing but the DAC drivers and the VX divider.
+
+The comparator is a StrongARM latch with no preamplifier. An NMOS input pair on a clocked tail integrates onto its drains, a cross-coupled inverter pair stacked on those drains regenerates, four PMOS devices reset the internal and output nodes, and a NAND S-R latch with a power-down reset holds the decision. The rest is plain: CMOS transmission-gate input switches, bottom-plate sampling on a binary-weighted differential cap_cmim DAC, and tri-state inverter drivers supplied from VREF.
+
+## Block diagram
+
+```
+                  TRACK, DRIVE                     TOP
+          +------------------------ phase_generator <---------- SAMPLE --------+
+          |                                 |                                  |
+          v                                 v                                  |
+ VINP --> P dac_array --TOPP--+------- top_switch <-- VX -- vx_reference <-- VREF
+ VINN --> N dac_array --TOPN--+                                                |
+          ^                   |                                                |
+          |                   v                                                |
+          |       (INP = TOPN, INN = TOPP)                                     |
+          |              comparator ---- Q = DECISION ----> sar_control -------+--> DOUT[7:0]
+          |                   ^                              |     ^              VALID
+          |                   | CMP_CLK                      |     |
+          +------------ DOWN_P[6:0], DOWN_N[6:0] ------------+     |
+                              |                                    |
+ CLK --> clock_buffer --------+------------ CLK_LOGIC -------------+
+```
+
+## Results
+
+All figures below come from one sign-off run, `signoff run signoff/caurel.toml` in clean clones of commits 8e572a5, 55c2a25 and f1bb37d (`bash .ci/run`, the same figures in each), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's. No block is drawn yet, so the rows that the specification judges on an extracted layout are run on the schematic, and are labelled so.
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| Code error, eight DC inputs, typical | at most 1 LSB | 0 LSB | typical | schematic |
+| Code error, eight DC inputs, every corner | at most 2 LSB | 0 LSB | worst of three corners | schematic |
+| Offset sigma, untrimmed | at most 6 mV (stretch 3 mV) | 2.34 mV | typical, 30 fixed-seed samples | schematic (extracted layout not drawn) |
+| Decision time at 1 mV, loaded by a flip-flop input | at most 2.5 ns | 1.35 ns (0.92 typical, 0.76 fast_hot) | slow_cold | schematic (extracted layout not drawn) |
+| Code spread with 40 mVpp, 1.1 MHz ripple on VDD | at most 2 codes | 0 codes | every corner | schematic |
+| Analog and reference power at 4 MS/s | at most 0.4 mW | 0.0206 mW | typical | schematic |
+| Logic power, routed control | at most 0.4 mW, and at most 0.4 mW with the analog power | not built | | flow |
+| SNDR near Nyquist, 2.0 Vppd | at least 46 dB (stretch 48 dB) | not built | | model |
+| Model against transistors, eight DC inputs | at most 1 LSB | not built | | model |
+| Control's self-checking bench and reset test | no failure, no unknown output | not built | | logic |
+| Control's slack and routing | no negative slack, no violation | not built | | flow |
+
+The sign-off verdict is SIGNOFF OPEN: every row that has its bench is met, and every part that is not built yet (the real-number model, the control's bench and flow, the drawn comparator and the planted faults) stands in `signoff/pending` with its reason.
+
+Design runs outside sign-off, each recorded in its design note in `doc/`:
+
+| Run | Command | Note |
+|---|---|---|
+| Input switch conductance against channel length | `make switch-sweep` | Input switch |
+| Sampling network: track settling, phases, VX, gate drive | `make sampling` | Sampling network and DAC |
+| Comparator kick against the DAC drivers | `make kickback` | DAC drivers against the comparator kick |
+| Control through d_cosim with a behavioural comparator | `make control-smoke` | Conversion control |
+
+## Commands
+
+The main job converts the eight DC inputs of the convert bench at the typical corner and prints each code, its ideal code, the largest error and the analog power:
+
+    make convert
+
+The tests build everything from source (netlists from xschem, the DAC array, the control's co-simulation library) and run `signoff run` on each configuration in `signoff/`:
+
+    make test
+
+`.ci/run` installs what is missing, prints `signoff/pending` and calls `make test`.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the team's machines. It runs the benches at the corners of the specification, with fixed-seed mismatch where matching matters, and holds every figure to its limit. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which is the one list of what is not met or not built yet.
+
+Other tools: ngspice 45 with XSPICE d_cosim, Verilator 5 (through ngspice's vlnggen), xschem 3.4, Tcl 8.6, and the IHP SG13G2 kit under `PDK_ROOT`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics |
+| `spice/` | the converter top (hand-written), the DAC array with the Tcl script that types it out, and the control's co-simulation subcircuit |
+| `rtl/` | the conversion control in SystemVerilog and its co-simulation top |
+| `benches/` | sign-off benches (plain ngspice decks) and, under `design/`, design runs outside CI |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes, the design review and the notes on design failures |
+
+## CPU time
+
+One whole-converter conversion (ten clock cycles, 250 ns) takes about 50 s of CPU on one ngspice thread at any corner. The typical convert run simulates 2.3 us, about nine conversions with the reset, and took 7 min 18 s of CPU when run alone on an earlier revision of the DAC drivers. In the sign-off run of commit 8e572a5 the convert benches take about 8 min and the ripple benches about 11 min each, all run in parallel, and the whole `.ci/run` took 14.5 min on 8 cores (73 min of CPU). The whole-converter benches are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
+
+There is no feedback amplifier and no self-biased block in the macro, so no stability or start-up row applies.
