@@ -26,7 +26,7 @@ The comparator is a StrongARM latch with no preamplifier. An NMOS input pair on 
 
 ## Results
 
-All figures below come from one sign-off run, `signoff run signoff/caurel.toml` in clean clones of commits 8e572a5, 55c2a25 and f1bb37d (`bash .ci/run`, the same figures in each), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's. No block is drawn yet, so the rows that the specification judges on an extracted layout are run on the schematic, and are labelled so.
+All figures below come from one sign-off run, `signoff run signoff/caurel.toml` in a clean clone of commit 439934c (`bash .ci/run`), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's. No block is drawn yet, so the rows that the specification judges on an extracted layout are run on the schematic, and are labelled so.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -84,6 +84,6 @@ Other tools: ngspice 45 with XSPICE d_cosim, Verilator 5 (through ngspice's vlng
 
 ## CPU time
 
-One whole-converter conversion (ten clock cycles, 250 ns) takes about 50 s of CPU on one ngspice thread at any corner. The typical convert run simulates 2.3 us, about nine conversions with the reset, and took 7 min 18 s of CPU when run alone on an earlier revision of the DAC drivers. In the sign-off run of commit 8e572a5 the convert benches take about 8 min and the ripple benches about 11 min each, all run in parallel, and the whole `.ci/run` took 14.5 min on 8 cores (73 min of CPU). The whole-converter benches are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
+One whole-converter conversion (ten clock cycles, 250 ns) takes about 50 s of CPU on one ngspice thread at any corner. The typical convert run simulates 2.3 us, about nine conversions with the reset, and took 7 min 18 s of CPU when run alone on an earlier revision of the DAC drivers. In the sign-off run of commit 439934c, with the convert and ripple benches run in parallel, the whole `.ci/run` took 17.9 min on 8 cores (90 min of CPU). The whole-converter benches are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
 
 There is no feedback amplifier and no self-biased block in the macro, so no stability or start-up row applies.
