@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists dac-array cosim control-smoke switch-sweep sampling kickback test convert clean
+.PHONY: all netlists dac-array cosim control-smoke switch-sweep sampling kickback figure-cases test convert clean
 
 all: netlists dac-array cosim
 
@@ -76,8 +76,17 @@ kickback: netlists dac-array | build/design
 build/design:
 	mkdir -p $@
 
+# LAYOUT, RULE FIGURES, CROSSINGS
+-include layout/layout.mk
+-include layout/rules.mk
+-include benches/design/crossings.mk
+
+# MEASUREMENT TESTS
+figure-cases:
+	tclsh tests/figure_cases.tcl
+
 # SIGN-OFF
-test: all
+test: all figure-cases
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 convert: all

@@ -42,7 +42,6 @@ vinn vinn_source 0 pwl(0 {cm-d0}
 run
 let threshold = v(vdd)[0]/2
 let lsb = 2*v(vref_source)[0]/256
-let worst = 0
 let k = 0
 while k < 8
   let edge = k + 1
@@ -61,15 +60,10 @@ while k < 8
     unlet level
   end
 
-  let error = abs(code - ideal)
-  if error gt worst
-    let worst = error
-  end
   echo code_$&k = $&code ideal_$&k = $&ideal
   unlet tvalid input_p input_n
   let k = k + 1
 end
-echo error_lsb = $&worst
 
 * POWER
 * Four whole conversions in the middle of the run; the logic branch is left out.

@@ -5,6 +5,10 @@ Caurel decision: comparator clock edge to S-R latch output at 1 mV overdrive on 
 * switch junctions and the comparator input in reset, measured at typical).
 .param cm=0.61 vx=0.70 b0=0.5 ratio=0.885
 .param od=1m small=1.5m big=50m
+* Plate levels of the timed decisions and of the decisions that set the latch before them,
+* corrected from the control section so that the timed ones see exactly od.
+.param level_high={od} level_low={-od}
+.csparam od={od}
 .param shift={(cm-vx)/ratio}
 .param tclk=25n tedge=200p
 
@@ -51,21 +55,21 @@ cw_inn inn 0 25f
 
 * BOTTOM PLATE STIMULUS
 * Decisions at 42.5 ns plus 25 ns steps. Levels at the plate:
-*   42.5 to 117.5 ns  -od, +od (timed), +od, -od (timed)
+*   42.5 to 117.5 ns  level_low, level_high (timed), level_high, level_low (timed)
 *   142.5 ns          no clock, plates resampled
 *   167.5 to 292.5 ns +big six times, then -small at 317.5 ns
 *   342.5 ns          no clock, plates resampled
 *   367.5 to 492.5 ns -big six times, then +small at 517.5 ns
 * Levels change right after the preceding decision is reset.
-vbottom_p bottom_p_source 0 pwl(0 {b0} 31n {b0} 31.2n {b0+shift-od/2/ratio}
-+ 56n {b0+shift-od/2/ratio} 56.2n {b0+shift+od/2/ratio} 106n {b0+shift+od/2/ratio}
-+ 106.2n {b0+shift-od/2/ratio} 131n {b0+shift-od/2/ratio} 131.2n {b0} 156n {b0}
+vbottom_p bottom_p_source 0 pwl(0 {b0} 31n {b0} 31.2n {b0+shift+level_low/2/ratio}
++ 56n {b0+shift+level_low/2/ratio} 56.2n {b0+shift+level_high/2/ratio} 106n {b0+shift+level_high/2/ratio}
++ 106.2n {b0+shift+level_low/2/ratio} 131n {b0+shift+level_low/2/ratio} 131.2n {b0} 156n {b0}
 + 156.2n {b0+shift+big/2/ratio} 306n {b0+shift+big/2/ratio} 306.2n {b0+shift-small/2/ratio}
 + 331n {b0+shift-small/2/ratio} 331.2n {b0} 356n {b0} 356.2n {b0+shift-big/2/ratio}
 + 506n {b0+shift-big/2/ratio} 506.2n {b0+shift+small/2/ratio})
-vbottom_n bottom_n_source 0 pwl(0 {b0} 31n {b0} 31.2n {b0+shift+od/2/ratio}
-+ 56n {b0+shift+od/2/ratio} 56.2n {b0+shift-od/2/ratio} 106n {b0+shift-od/2/ratio}
-+ 106.2n {b0+shift+od/2/ratio} 131n {b0+shift+od/2/ratio} 131.2n {b0} 156n {b0}
+vbottom_n bottom_n_source 0 pwl(0 {b0} 31n {b0} 31.2n {b0+shift-level_low/2/ratio}
++ 56n {b0+shift-level_low/2/ratio} 56.2n {b0+shift-level_high/2/ratio} 106n {b0+shift-level_high/2/ratio}
++ 106.2n {b0+shift-level_low/2/ratio} 131n {b0+shift-level_low/2/ratio} 131.2n {b0} 156n {b0}
 + 156.2n {b0+shift-big/2/ratio} 306n {b0+shift-big/2/ratio} 306.2n {b0+shift+small/2/ratio}
 + 331n {b0+shift+small/2/ratio} 331.2n {b0} 356n {b0} 356.2n {b0+shift+big/2/ratio}
 + 506n {b0+shift+big/2/ratio} 506.2n {b0+shift-small/2/ratio})
@@ -83,6 +87,42 @@ xflop flop_q flop_qn clk_out q vdd_logic vdd_logic 0 sg13g2_dfrbp_1
 .save v(cmp_clk) v(q) v(vdd) v(inp) v(inn) i(vvdd_comparator)
 
 .control
+* OVERDRIVE CORRECTION
+* The common-mode step after sampling leaves a small difference on the floating plates. A
+* first run up to the second timed decision reads the plate at both timed edges, and the
+* bottom steps are then solved so that each timed decision sees exactly od at the plate.
+tran 10p 125n
+let threshold = v(vdd)[0]/2
+let plate = v(inp) - v(inn)
+let first_rise = -1
+let first_fall = -1
+meas tran first_rise when v(cmp_clk)=$&threshold rise=2
+meas tran first_fall when v(cmp_clk)=$&threshold rise=4
+if first_rise < 0 or first_fall < 0
+  echo "decision: CMP_CLK did not rise four times in the first run"
+  quit 1
+end
+let first_before_rise = first_rise - 0.1n
+let first_before_fall = first_fall - 0.1n
+meas tran first_plate_high find plate at=$&first_before_rise
+meas tran first_plate_low find plate at=$&first_before_fall
+let gain = (first_plate_high - first_plate_low)/(2*od)
+let residue = (first_plate_high + first_plate_low)/2
+if gain < 0.5 or gain > 1.5
+  echo "decision: the plates do not follow the bottom steps"
+  quit 1
+end
+let level_high = (od - residue)/gain
+let level_low = (-od - residue)/gain
+print residue gain level_high level_low
+set level_high = "$&level_high"
+set level_low = "$&level_low"
+alterparam level_high = $level_high
+alterparam level_low = $level_low
+destroy all
+reset
+
+* TIMED RUN
 run
 let threshold = v(vdd)[0]/2
 let plate = v(inp) - v(inn)
@@ -142,11 +182,7 @@ end
 
 let delay_rise_ns = (q_rise - clock_rise)*1e9
 let delay_fall_ns = (q_fall - clock_fall)*1e9
-let delay_ns = delay_rise_ns
-if delay_fall_ns > delay_rise_ns
-  let delay_ns = delay_fall_ns
-end
-print delay_rise_ns delay_fall_ns delay_ns
+print delay_rise_ns delay_fall_ns
 
 * KICKBACK
 * Largest excursion of the plate difference within 1 ns of the timed edges.
@@ -164,6 +200,10 @@ let kick_mv = max(kick_rise_mv, kick_fall_mv)
 let plate_rise_mv = plate_before_rise*1e3
 let plate_fall_mv = plate_before_fall*1e3
 print plate_rise_mv plate_fall_mv kick_mv
+if abs(plate_before_rise - od) > 0.02*od or abs(plate_before_fall + od) > 0.02*od
+  echo "decision: a timed decision did not see od at the plate"
+  quit 1
+end
 
 * DECISIONS AFTER A RUN OF SIX
 * Each must follow the small level, against the history of the six before it. Q is read

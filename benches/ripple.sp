@@ -21,8 +21,6 @@ vinn vinn_source 0 {cm-lsb/4}
 .control
 run
 let threshold = v(vdd_source)[0]/2
-let lowest = 256
-let highest = -1
 let k = 1
 while k <= 12
   meas tran tvalid when v(valid)=$&threshold rise=$&k
@@ -34,16 +32,8 @@ while k <= 12
     unlet level
   end
   echo code_$&k = $&code
-  if code lt lowest
-    let lowest = code
-  end
-  if code gt highest
-    let highest = code
-  end
   unlet tvalid
   let k = k + 1
 end
-let code_spread = highest - lowest
-echo code_spread = $&code_spread
 .endc
 .end

@@ -33,35 +33,36 @@ xtop VDD VSS VX TOPP TOPN TOP TOP_B top_switch
 xcomparator VDD VSS CMP_CLK PD TOPN TOPP DECISION DECISION_B comparator
 
 * WIRE LOADS
-* Estimates for a 150 x 150 um macro at about 0.2 fF/um on Metal2 and Metal3.
-cw_topp TOPP VSS 30f
-cw_topn TOPN VSS 30f
-cw_vx VX VSS 20f
-cw_cmp_clk CMP_CLK VSS 8f
-cw_decision DECISION VSS 6f
-cw_clk_logic CLK_LOGIC VSS 15f
+* Estimates from the macro floorplan note (section Routes and wire loads), up to the edge of the
+* drawn comparator.
+cw_topp TOPP VSS 25f
+cw_topn TOPN VSS 25f
+cw_vx VX VSS 22f
+cw_cmp_clk CMP_CLK VSS 11f
+cw_decision DECISION VSS 3f
+cw_clk_logic CLK_LOGIC VSS 4f
 cw_cmp_en CMP_EN VSS 5f
-cw_sample SAMPLE VSS 10f
-cw_top TOP VSS 20f
-cw_top_b TOP_B VSS 20f
-cw_track TRACK VSS 30f
-cw_track_b TRACK_B VSS 30f
-cw_drive DRIVE VSS 30f
-cw_drive_b DRIVE_B VSS 30f
-cw_down_p6 DOWN_P6 VSS 12f
-cw_down_p5 DOWN_P5 VSS 12f
-cw_down_p4 DOWN_P4 VSS 12f
-cw_down_p3 DOWN_P3 VSS 12f
-cw_down_p2 DOWN_P2 VSS 12f
-cw_down_p1 DOWN_P1 VSS 12f
-cw_down_p0 DOWN_P0 VSS 12f
-cw_down_n6 DOWN_N6 VSS 12f
-cw_down_n5 DOWN_N5 VSS 12f
-cw_down_n4 DOWN_N4 VSS 12f
-cw_down_n3 DOWN_N3 VSS 12f
-cw_down_n2 DOWN_N2 VSS 12f
-cw_down_n1 DOWN_N1 VSS 12f
-cw_down_n0 DOWN_N0 VSS 12f
-cw_vinp VINP VSS 25f
-cw_vinn VINN VSS 25f
+cw_sample SAMPLE VSS 5f
+cw_top TOP VSS 18f
+cw_top_b TOP_B VSS 18f
+cw_track TRACK VSS 39f
+cw_track_b TRACK_B VSS 39f
+cw_drive DRIVE VSS 39f
+cw_drive_b DRIVE_B VSS 39f
+cw_down_p6 DOWN_P6 VSS 20f
+cw_down_p5 DOWN_P5 VSS 20f
+cw_down_p4 DOWN_P4 VSS 20f
+cw_down_p3 DOWN_P3 VSS 20f
+cw_down_p2 DOWN_P2 VSS 20f
+cw_down_p1 DOWN_P1 VSS 20f
+cw_down_p0 DOWN_P0 VSS 20f
+cw_down_n6 DOWN_N6 VSS 20f
+cw_down_n5 DOWN_N5 VSS 20f
+cw_down_n4 DOWN_N4 VSS 20f
+cw_down_n3 DOWN_N3 VSS 20f
+cw_down_n2 DOWN_N2 VSS 20f
+cw_down_n1 DOWN_N1 VSS 20f
+cw_down_n0 DOWN_N0 VSS 20f
+cw_vinp VINP VSS 18f
+cw_vinn VINN VSS 18f
 .ends caurel
