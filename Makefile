@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists dac-array cosim control-smoke switch-sweep sampling kickback figure-cases test convert clean
 
-all: netlists dac-array cosim
+all: netlists dac-array cosim layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -77,16 +77,16 @@ build/design:
 	mkdir -p $@
 
 # LAYOUT, RULE FIGURES, CROSSINGS
--include layout/layout.mk
--include layout/rules.mk
--include benches/design/crossings.mk
+include layout/layout.mk
+include layout/rules.mk
+include benches/design/crossings.mk
 
 # MEASUREMENT TESTS
 figure-cases:
 	tclsh tests/figure_cases.tcl
 
 # SIGN-OFF
-test: all figure-cases
+test: all figure-cases rules-test rules
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 convert: all

@@ -120,5 +120,66 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - risks decision time, offset
      - The drawn comparator gets a configuration of kind analog that judges decision_time and both
        offset rows on the extracted netlist, with DRC and LVS, at the same limits and corners.
-     - Not built. Until the layout exists these rows run on the schematic and the README labels
-       their figures schematic. The drawn comparator stands in ``signoff/pending``.
+     - ``signoff/comparator.toml`` (kind analog) holds the drawn comparator to zero DRC errors,
+       an LVS match and the decision row on its extraction, and the comparator's layout key in
+       ``signoff/caurel.toml`` makes the locked decision, offset and whole-converter benches
+       simulate that extraction.
+   * - F1
+     - The decision bench timed its decisions at +1.24 mV and -0.78 mV at the plate (slow_cold),
+       not at 1 mV, because the common-mode step after sampling leaves about 0.2 mV of difference
+       on the floating plates.
+     - risks decision time
+     - A first run to the second timed edge reads the plate at both timed edges, and the bottom
+       steps are solved so that each timed decision sees exactly 1 mV. The bench prints the
+       levels and fails if either is more than 2 % off.
+     - Decision bench (``plate_rise_mv``, ``plate_fall_mv``; 1.000 and -1.000 mV at slow_cold).
+   * - F2
+     - The whole-converter benches start the top plates at VX with the bottoms at the start
+       state, so the first tracking phase pumps VX to about 0.73 V, which relaxes over about
+       1.5 us. The comparator's common mode falls from 0.645 to 0.620 V across the slow_cold
+       convert run. A power-up does the same.
+     - minor, sets the wake-up time
+     - The benches are kept, because they show what a power-up does. VX settling after power-up
+       and after PD exit is measured for the datasheet's wake-up time.
+     - Wake-up design run (``make wakeup``), recorded in the sampling network note, section
+       Wake-up.
+   * - F3
+     - The wire loads assumed a 150 x 150 um macro with the core spread over it, while the VREF
+       decoupling alone takes 16,400 um2.
+     - minor
+     - The macro floorplan note sketches a 192 x 170 um macro with the blocks sized from their
+       device areas, and the estimated wire loads of ``spice/caurel.spice`` follow its routes.
+     - Convert and ripple benches at every corner, on the new loads.
+   * - D1
+     - In kind analog every cell that a row's bench holds needs a layout, and the decision deck
+       also holds clock_buffer and top_switch, so a kind-analog decision row on it could never
+       pass.
+     - blocks sign-off of the drawn comparator
+     - The drawn comparator's configuration has its own short deck with the comparator and kit
+       parts only (kit buffers for the clock and PD, plates of cap_cmim fed through rppd, a kit
+       flip-flop as the load).
+     - ``benches/comparator_decision.sp`` in ``signoff/comparator.toml``.
+   * - D2
+     - Once the comparator has its layout key, the benches simulate the extraction of the layout
+       script, so a fault patched into the schematic alone moves no figure and only breaks LVS.
+     - risks the fault check
+     - The comparator's sizing fault is made in the layout script and the schematic alike, and
+       its delay is checked to lie between 2.5 and 12 ns.
+     - The comparator fault of ``signoff/comparator.toml``.
+   * - D3
+     - Both DAC sides use the one array, so a half with one unit too few costs about 2 dB of
+       SNDR and would not fail the 46 dB row.
+     - risks the fault check
+     - The DAC fault must be large by construction (dropping the 1-unit halves gives about
+       40 dB), with the faulted SNDR recorded at each corner first.
+     - Not built. The DAC fault comes with the model and stands in ``signoff/pending``.
+   * - D4
+     - The worst-picks of the benches (convert's error of eight codes, the decision bench's worse
+       polarity, the ripple bench's code spread) had no tests, so a pick that kept the last value
+       or lost a sign would pass unnoticed.
+     - risks every code and decision row
+     - The picks moved into ``benches/figures.tcl``, which every such bench runs after its deck.
+       It fails on a missing, repeated or garbled value.
+     - ``tests/figure_cases.tcl`` on ``tests/cases/figures`` (worst first and last, both signs,
+       too few and too many values, garbled and empty logs), run by ``make test`` before the
+       sign-off.
