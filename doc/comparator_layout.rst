@@ -60,6 +60,11 @@ strip, because a dummy that shares the end region is not shorted and would
 count as a device. The end fingers therefore see the next poly at 1.48 um
 rather than at the 0.88 um finger pitch.
 
+The finger width is ``input_width`` in the script. Everything above the pair
+is drawn in its own coordinates and lifted by the width beyond 4 um, so a
+change of width moves the rows above instead of overlapping them, and the
+cell stays DRC and LVS clean.
+
 The gates are contacted below the strip. ``INP`` runs on the upper bus and
 ``INN`` on the lower one, so the ``INN`` stubs are 0.6 um longer.
 
@@ -125,7 +130,13 @@ fast_hot    0.85                 0.72
 
 On the schematic the same deck gives 0.90 ns at typical. The planted fault
 ``tests/faults/layout_jumper_on_source.patch`` runs the set_b and reset_b
-jumpers on to the reset sources, and LVS catches it.
+jumpers on to the reset sources, and LVS catches it. The planted fault
+``tests/faults/comparator_input_width.patch`` enters the input pair ten times
+too wide (160 um a side, 40 um fingers) in the schematic and the layout script
+alike. LVS still matches, and the extracted decision takes 2.34 ns at typical,
+3.71 ns at slow_cold and 1.80 ns at fast_hot, so the decision row catches it
+at slow_cold (``signoff run signoff/comparator.toml --only drc,lvs,pex,spec``
+on a patched copy of the project).
 
 In a scratch copy of the decision deck at typical the extraction decided
 correctly at plus and minus 0.5 mV and wrongly at -0.2 mV, so the layout

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. They worked concrete cases by hand with the kit's numbers and reported
 only faults they could show. A second review of the plan added cases S1 to S3. Every fix below is
-in the plan or in the design, and each row names the test or run that covers it. Where that test
+in the plan or in the design, and each row names the test or run that covers it. Cases P1 to P4
+come from a review of the macro floorplan by a reviewer who saw only the requirements, the
+plan and the floorplan note. Where that test
 does not exist yet, the row says so and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -163,9 +165,11 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - Once the comparator has its layout key, the benches simulate the extraction of the layout
        script, so a fault patched into the schematic alone moves no figure and only breaks LVS.
      - risks the fault check
-     - The comparator's sizing fault is made in the layout script and the schematic alike, and
-       its delay is checked to lie between 2.5 and 12 ns.
-     - The comparator fault of ``signoff/comparator.toml``.
+     - The comparator's sizing fault (the input pair entered ten times too wide) is made in the
+       layout script and the schematic alike. LVS still matches, and its extracted delay is
+       3.71 ns at slow_cold, between the 2.5 ns limit and the 12 ns give-up, with 2.34 and
+       1.80 ns at typical and fast_hot.
+     - The comparator fault of ``signoff/comparator.toml``, caught by its decision row.
    * - D3
      - Both DAC sides use the one array, so a half with one unit too few costs about 2 dB of
        SNDR and would not fail the 46 dB row.
@@ -183,3 +187,46 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - ``tests/figure_cases.tcl`` on ``tests/cases/figures`` (worst first and last, both signs,
        too few and too many values, garbled and empty logs), run by ``make test`` before the
        sign-off.
+   * - D4, rules
+     - The project's own measurement of LU.b and the wide-metal spaces picks a largest distance
+       and a smallest space, and would pass a layout whose wide lines it never found.
+     - risks latch-up and metal spacing
+     - ``layout/rules.py`` prints every figure with the count of areas and wide lines it found,
+       exits 1 on a broken rule and 2 on an input it cannot read.
+     - ``make rules-test`` (26 cases on generated layouts of known answer: ties at known
+       distances, wide lines at known spaces in both orders, the 10 um and TopMetal2 classes,
+       missing, empty, garbled and wrong-kit inputs) and ``make rules`` on the drawn comparator,
+       both run by ``make test`` before the sign-off.
+   * - P1
+     - The floorplan gave each array as 257 units in 28 x 28 um, but at the 1.75 um pitch a 28 um
+       side holds 16 x 16 = 256 units, and the plan has 256 a side (two halves of 1 to 64 and
+       the dummy pair).
+     - minor
+     - The floorplan note gives 256 units a side, as ``spice/dac_array.spice`` has.
+     - Reading of the array netlist (256 ``dac_unit`` instances a side).
+   * - P2
+     - The 32 bottom-plate nets had no wire load. A 64-unit half spans at least 112 um of strap,
+       22 fF on its 139 fF, and a single unit sits at least 14 um from its cell, 2.8 fF on its
+       2.17 fF. A switch sized to its 0.5 ns R_on C budget on the bare units would then reach
+       0.58 ns at slow_cold.
+     - minor
+     - The array's generator types out a load on every bottom plate (14 um plus 1.75 um a unit
+       at 0.2 fF/um, 25 fF on a 64-unit half). The input switch had 0.40 ns against the 0.5 ns
+       budget at slow_cold, so the 18 % more gives about 0.46 ns.
+     - Convert and ripple benches at every corner, with the loads in the array.
+   * - P3
+     - The control's upper edge is the analog row's lower edge, so the top plates sit within
+       8 um of its switching nets. 3.6 fF of coupling from a net that holds one level at the
+       sampling instant and another during the decisions (CLK_LOGIC, TRACK, DRIVE, the DOWN
+       lines) is 1 LSB of offset on a 617 fF plate, and the cw_ loads to ground cannot show it.
+     - minor
+     - A 4 um grounded shield strip along the row's lower edge under the arrays and the
+       comparator, and the DOWN and phase lines routed up in the channels beside the arrays,
+       never under an array or the top switch.
+     - Not simulated. It waits for the macro's layout and extraction.
+   * - P4
+     - The floorplan note said every signal route is shorter than 120 um, while its own table
+       gives 195 um for the phase lines and 238 um for each top plate.
+     - minor
+     - The note gives the longest routes.
+     - Reading of the floorplan note.

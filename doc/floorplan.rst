@@ -5,8 +5,9 @@ The macro is planned at 192 x 170 um (32,600 um2). The VREF decoupling sets its 
 cap_cmim squares of 74 um (16,400 um2, 24.6 pF) are needed for the 20 pF of the Caurel
 architecture, and each square is close to the 5625 um2 that MIM.g allows, so they cannot be
 folded into the analog core. The first cut assumed 150 x 150 um with the core spread over the
-whole macro. With the decoupling in place the core is compact, and every signal route is
-shorter than 120 um.
+whole macro. With the decoupling in place the core is compact. The longest signal routes are
+the top plates (238 um with the TopMetal1 strips over the array) and the four phase lines
+(195 um).
 
 This is a sketch from device areas. Only the comparator is drawn, and no block placement has
 been checked by DRC.
@@ -33,9 +34,18 @@ Plan
 
 The analog row is symmetric about x = 131, the centre line of the comparator (CMP). The top
 switch sits in the same 18 um column, directly above the comparator, so TOPP and TOPN reach both
-from the inner edges of the arrays. The control sits under the analog row, which keeps its
-registers and clock tree away from the top plates and puts the DOWN lines on the shortest
-path to both cell strips.
+from the inner edges of the arrays. The control sits under the analog row, which puts the DOWN
+lines on the shortest path to both cell strips.
+
+The control's upper edge is the lower edge of the analog row, so its switching nets must be
+kept away from the floating top plates. A top plate holds 617 fF, and 1 LSB there is 7.0 mV,
+so 3.6 fF of coupling from a full-swing net that sits at one level at the sampling instant and
+at another during the decisions (CLK_LOGIC, TRACK, DRIVE, the DOWN lines) costs 1 LSB of
+offset. A 4 um grounded shield strip (substrate ties with Metal1 to Metal3 on VSS) is placed
+along y = 58 under the arrays and the comparator column, and the DOWN and phase lines run up
+to the cell strips in the channels at x = 78 to 92 and 168 to 182, never under an array or the
+top switch. The cw_ loads are capacitors to ground, so this coupling is not simulated until the
+macro is drawn and extracted.
 
 Blocks
 ------
@@ -49,9 +59,9 @@ Block            Size (um)    Basis
 CVREF1 to 3      74 x 74      20 pF on VREF in three cap_cmim (MIM.g)
 VX divider       36 x 74      ten rppd 0.5 x 192 um, folded at a 1.1 um pitch
 CVX              37 x 37      2 pF cap_cmim on VX
-dac_array        28 x 28      257 units of 1.15 um at a 1.75 um pitch (MIM.b), each side
+dac_array        28 x 28      256 units of 1.15 um at a 1.75 um pitch (MIM.b), each side
 dac_cell strips  14 x 32      16 cells a side, about 180 um2 of devices
-comparator       18 x 32      drawn cell with the top switch above it
+comparator       14 x 22      drawn cell (307 um2), with the top switch (18 x 9) above it
 clock, phases    20 x 58      clock_buffer and phase_generator, 66 devices
 sar_control      52 x 58      2259 um2 of cells at 75 %
 ================ ============ ============================================================
@@ -81,7 +91,13 @@ TRACK, TRACK_B,    phase generator along the bottom of the analog row to both   
 DRIVE, DRIVE_B     strips and along each (195 um)
 DOWN_P, DOWN_N     control to one cell in each strip (100 um)                        20 fF
 VINP, VINN         bottom edge of the macro to the strip and along it (90 um)        18 fF
+BOTTOM of a half   14 um from the cell strip to the array and 1.75 um a unit          2.8 fF +
+                   across the half's units                                           0.35 fF
+                                                                                     a unit
 ================== ================================================================ ======
+
+The bottom-plate loads are typed out with the array by its generator script, 25 fF on each
+64-unit half (18 % of its 139 fF) and 3.2 fF on each single unit.
 
 VREF enters at the top edge between CVREF1 and CVREF2, runs on a 10 um TopMetal1 trunk along
 the lower edge of the decoupling, and drops to the two cell strips and the divider. The trunk's
