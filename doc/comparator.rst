@@ -96,11 +96,48 @@ regeneration takes over. The comparator is never
 clocked while both inputs sit at VX, so its balanced metastable state is not
 met in operation.
 
-Results
--------
+Results on the extraction
+-------------------------
 
-All figures are from the schematic, with the testbench sources and loads
-described below. Commands are run from the project root.
+The comparator is drawn (see the comparator layout note), and every sign-off
+bench simulates its capacitance-only extraction. The clock buffer, the top
+switch and the kit cells around it stay schematic. The figures below come from
+``bash .ci/run`` in a clean clone of commit 9ad1184, which ran
+``signoff run signoff/caurel.toml`` and ``signoff run signoff/comparator.toml``.
+Each decision is timed at exactly 1 mV at the plate (1.000 and -1.000 mV).
+
+================================ ============ ==============================
+Figure                           Value        Corner
+================================ ============ ==============================
+decision.delay_ns                1.04 ns      typical
+decision.delay_ns                1.53 ns      slow_cold
+decision.delay_ns                0.85 ns      fast_hot
+decision.delay_ns                1.72 ns      ss, 1.08 V, 85 C
+decision.kick_mv                 1.64 mV      typical
+decision.kick_mv                 0.22 mV      slow_cold
+decision.kick_mv                 2.37 mV      fast_hot
+decision.energy_fj               157 fJ       typical
+offset sigma, 30 samples         2.09 mV      typical
+offset mean, 30 samples          0.06 mV      typical
+================================ ============ ==============================
+
+The fourth row is the crossing at ss and 85 C, which signoff runs as a row of
+its own at slow_cold with the temperature set to 85 C. The offset samples
+range from -3.31 to 4.99 mV, and the mean threshold after a low decision lies
+0.25 mV below the one after a high decision. The drawn comparator alone, in
+its own configuration with kit parts only around it, decides in 1.04, 1.54 and
+0.85 ns at typical, slow_cold and fast_hot.
+
+The extraction is 0.13 to 0.22 ns slower than the schematic, from the 36.7 fF
+of wiring. The offset sigma is lower than the 2.34 mV that the schematic gave in
+the first cut's sign-off run, and we have not traced the difference.
+
+Schematic results of the first cut
+----------------------------------
+
+These figures are from the schematic, before the comparator was drawn and
+before the decision testbench corrected its plate levels. Commands are run from
+the project root.
 
 ================================ ============ ==============================
 Figure                           Value        Corner
@@ -223,4 +260,5 @@ Not yet done
 - The common-mode kick itself is unchanged. The converter tolerates it
   through matched DAC drivers, with at least 0.6 mV of margin on a 1.5 mV
   residue in the kickback design run.
-- The comparator is not drawn, so every figure above is from the schematic.
+- The coupling of the macro's routes into the top plates is not simulated,
+  because only the comparator is drawn.

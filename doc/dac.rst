@@ -124,6 +124,61 @@ bottom plates settle, so VX at the sampling instant differs from its value befor
 at most 0.3 mV (slow_cold, typical and fast_hot). The kick when tracking starts is 14 mV at slow_cold and 23 mV at typical,
 and is gone 40 ns later. Any error in VX is common mode.
 
+Wake-up
+~~~~~~~
+
+At power-up VX starts from ground and charges through the divider, whose source resistance
+is 210 kOhm. The top plates join VX in every sampling phase, so while the converter runs the
+common mode settles with a time constant of about 0.7 us at typical and 0.8 us at slow_cold.
+In power-down SAMPLE is high and the plates stay on VX, so the first conversion after PD is
+already settled.
+
+We count the wake-up time from the end of the supply ramp to the first sampling instant from
+which VX, and the comparator's input common mode before the first decision of the conversion,
+stay within 5 mV of their final values at every later instant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+   * - Wake-up time after power-up
+     - 3.48 us
+     - 3.98 us
+   * - Conversions after reset before the first settled one
+     - 13
+     - 15
+   * - VX and common mode at the first conversion, against final
+     - -318 and -324 mV
+     - -340 and -344 mV
+   * - Final VX and common mode
+     - 0.7001 and 0.6216 V
+     - 0.6999 and 0.6183 V
+   * - First sampling instant after PD falls
+     - 0.116 us
+     - 0.116 us
+   * - VX and common mode at that instant, against final
+     - +0.71 and +0.66 mV
+     - +0.47 and +0.43 mV
+
+For the datasheet the wake-up time is 4.0 us after the supplies settle, and no conversion
+needs to be discarded after PD. Every code was 128 at typical. At slow_cold the first
+conversion after reset gave 127, with the common mode at 0.27 V, and all later ones 128.
+
+benches/design/wakeup.sp holds the converter with the convert bench's sources and loads.
+VDD, VREF and the input ramp from zero in 100 ns, the top plates start at ground, and RST_N
+is released at 210 ns. The input is the centre of code 128. PD is asserted from 7.21 to 8.21 us,
+which cuts the 28th conversion short, and ten conversions follow it. The final value of each part is
+the mean of its last four instants, which must agree within 1 mV. The run goes through signoff,
+with the bench added in benches/design/design.toml::
+
+    make wakeup
+
+The figures are from commit 9ad1184, where the comparator is simulated from its extracted
+layout. The two runs took 3726 s on two cores (7410 s of CPU). fast_hot and a power-up with
+RST_N held low until VX has settled were not run.
+
 Array
 -----
 
@@ -196,6 +251,10 @@ It exits non-zero on a wrong decision or a failed measure.
 Results
 -------
 
+The figures of this section predate the estimated wire loads on the bottom plates (25 fF on a
+64-unit half). The note on corner crossings gives the sampling and kickback figures with those
+loads at the locked corners and at the crossings.
+
 The following figures come from benches/design/sampling.sp, which holds both arrays, top_switch,
 phase_generator and vx_reference, with SAMPLE through a kit sg13g2_buf_4. The 64-unit halves
 are taken to one rail by a DOWN line, then track inputs of 0.5, 0.6 and 0.7 V. When TRACK
@@ -239,4 +298,4 @@ Not yet covered
   kickback testbench, not in a conversion.
 - The balance of pull-up and pull-down depends on the bottom-plate junctions, so it must be
   checked again on the extracted array.
-- The crossings of the corners have not been run.
+- The DAC drivers are unbalanced at ff, 1.08 V, 85 C (see the note on corner crossings).

@@ -211,9 +211,13 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
        0.58 ns at slow_cold.
      - minor
      - The array's generator types out a load on every bottom plate (14 um plus 1.75 um a unit
-       at 0.2 fF/um, 25 fF on a 64-unit half). The input switch had 0.40 ns against the 0.5 ns
-       budget at slow_cold, so the 18 % more gives about 0.46 ns.
-     - Convert and ripple benches at every corner, with the loads in the array.
+       at 0.2 fF/um, 25 fF on a 64-unit half). With them the sampling run's input track lag
+       at slow_cold reads as 0.52 ns against the 0.5 ns budget (0.45 ns before). That budget
+       stands for a third harmonic below -56 dBc, whose part of the lag is not separated yet,
+       so the case stands in ``signoff/pending``.
+     - Convert and ripple benches at every corner, with the loads in the array. The sampling
+       run at the corner crossings (``make crossings``). The model's track-error block run,
+       not built.
    * - P3
      - The control's upper edge is the analog row's lower edge, so the top plates sit within
        8 um of its switching nets. 3.6 fF of coupling from a net that holds one level at the
@@ -230,3 +234,22 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - minor
      - The note gives the longest routes.
      - Reading of the floorplan note.
+   * - X1
+     - At ff, 1.08 V and 85 C the DAC drivers' pull-down NMOS lose gate drive while the
+       pull-up PMOS from VREF keep theirs, so the fall time constant of a 64-unit half is
+       0.146 ns against 0.102 ns for the rise. At the end-of-range patterns the comparator's
+       common-mode kick becomes a 1.86 mV difference (budget 1 mV), and 4 of 24 decisions at a
+       1.5 mV residue come out wrong.
+     - risks codes at a crossing
+     - Not mended yet. The convert bench at that crossing reads code 2 as 3, within the
+       specification's 2 LSB at every corner. The drivers must be balanced for a fast process
+       at low supply. The case stands in ``signoff/pending``.
+     - Kickback run at the corner crossings (``make crossings``), convert bench at ff, 1.08 V,
+       85 C (``signoff sim benches/design/design.toml convert --corner fast_hot_low_vdd``).
+   * - X2
+     - At the same crossing the end-of-range patterns leave 2.4 to 3.0 mV of static plate
+       offset before any decision, against 0.1 to 0.3 mV elsewhere.
+     - minor, not explained
+     - Not found yet. The across switch's PMOS, barely off at 1.08 V with a plate near 1.04 V,
+       is the likely leak. The case stands in ``signoff/pending``.
+     - Kickback run at the corner crossings.

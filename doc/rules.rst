@@ -51,7 +51,11 @@ TopMetal2 5                      above 50             5
 
 The check runs without shielding. With shielding on, the wide copy of a line
 hides that line's own edge, and the space between two wide lines is never
-found (see the note on shielding between wide lines). The kit's 45-degree rules, the
+found (see the note on shielding between wide lines). The kit's own deck misses
+that case. Its run_drc.py (``--no_feol --no_density``) passes the test layout of
+two 1 um wide Metal1 lines at 0.21 um and flags the one of a narrow line at
+0.21 um beside a wide one, so the space between two wide lines is left to this
+script. The kit's 45-degree rules, the
 inductor exclusion on TopMetal2 and the DigiSub gap in the well are not
 measured.
 

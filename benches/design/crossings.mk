@@ -1,0 +1,76 @@
+.PHONY: crossings mismatch wakeup
+
+# WHOLE-CONVERTER MISMATCH
+# Five fixed-seed samples of ripple and convert at typical, run side by side on three and two cores.
+MISMATCH := build/design/mismatch
+MISMATCH_SAMPLES := 5
+MISMATCH_RUNS := typical $(addprefix typical_sample_,$(shell seq $(MISMATCH_SAMPLES)))
+
+# $(call mismatch_sim,BENCH,CORES)
+define mismatch_sim
+	( TIMEFORMAT="$(1): wall %R s, cpu %U s"; time signoff sim signoff/caurel.toml $(1) --corner typical \
+	    --samples $(MISMATCH_SAMPLES) -j $(2) --out $(MISMATCH)/$(1) > $(MISMATCH)/$(1).log 2>&1 ) 2> $(MISMATCH)/$(1).time
+endef
+
+mismatch: all
+	rm -rf $(MISMATCH) && mkdir -p $(MISMATCH)
+	@$(call mismatch_sim,ripple,3) & $(call mismatch_sim,convert,2) & wait; \
+	status=0; cat $(MISMATCH)/ripple.time $(MISMATCH)/convert.time; \
+	for bench in ripple convert; do \
+	  grep '^row ' $(MISMATCH)/$$bench.log; \
+	  for run in $(MISMATCH_RUNS); do \
+	    folder=$(MISMATCH)/$$bench/spec/$$bench/$$run; \
+	    figure=$$(grep -E '^[a-z_]+ = ' $$folder/post.log 2>/dev/null); \
+	    if [ -z "$$figure" ]; then echo "$$bench $$run: no figure (see $$folder)"; status=1; continue; fi; \
+	    echo "$$bench $$run: $$figure; $$(grep -E '^code_[0-9]+ = ' $$folder/run.log | tr -s ' ' | tr '\n' ' ')"; \
+	  done; done; exit $$status
+
+# CORNER CROSSINGS
+# Each block's shortest bench once at each crossing: the decision bench through signoff with the
+# crossing corners of benches/design/design.toml, the sampling and kickback design runs with
+# their corner files. Five runs at a time unless CROSSING_CORES says otherwise.
+CROSSINGS := slow_hot fast_hot_low_vdd slow_cold_fast_passives fast_hot_slow_passives slow_cold_trough
+CROSSING_RUNS := build/design/crossings
+CROSSING_CORES ?= 5
+comma := ,
+empty :=
+space := $(empty) $(empty)
+DECISION_LINES := '^(delay_rise_ns|delay_fall_ns|plate_rise_mv|plate_fall_mv|kick_mv|energy_fj) = '
+SAMPLING_LINES := '^[a-z_0-9]+ = |^[01] 0\.[567] '
+KICKBACK_LINES := '^(zero|full|mid|settling|charge|kickback)'
+
+crossings: all
+	rm -rf $(CROSSING_RUNS) && mkdir -p $(CROSSING_RUNS)
+	@status=0; TIMEFORMAT="decision: wall %R s, cpu %U s"; \
+	time signoff sim benches/design/design.toml decision --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	  -j $(CROSSING_CORES) --out $(CROSSING_RUNS)/decision > $(CROSSING_RUNS)/decision.log 2>&1 || status=1; \
+	TIMEFORMAT="sampling and kickback: wall %R s, cpu %U s"; \
+	time for bench in sampling kickback; do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(CROSSING_CORES) -n 2 sh -c 'SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/$$1.inc benches/design/$$0.sp \
+	    > $(CROSSING_RUNS)/$$0.$$1.log 2>&1 || { echo "$$0 $$1: ngspice failed"; exit 1; }' || status=1; \
+	grep '^row ' $(CROSSING_RUNS)/decision.log; \
+	for corner in $(CROSSINGS); do \
+	  folder=$(CROSSING_RUNS)/decision/spec/decision/$$corner; \
+	  if ! grep -q '^delay_ns = ' $$folder/post.log 2>/dev/null; then echo "decision $$corner: no figure (see $$folder)"; status=1; continue; fi; \
+	  grep -h '^delay_ns = ' $$folder/post.log | sed "s/^/decision $$corner: /"; \
+	  grep -E $(DECISION_LINES) $$folder/run.log | sed "s/^/decision $$corner: /"; \
+	done; \
+	for corner in $(CROSSINGS); do \
+	  grep -E $(SAMPLING_LINES) $(CROSSING_RUNS)/sampling.$$corner.log | sed "s/^/sampling $$corner: /"; \
+	  grep -E $(KICKBACK_LINES) $(CROSSING_RUNS)/kickback.$$corner.log | sed "s/^/kickback $$corner: /"; \
+	done; exit $$status
+
+# WAKE-UP
+# Power-up and PD exit of the whole converter at typical and slow_cold, through signoff.
+WAKEUP := build/design/wakeup
+
+wakeup: all | build/design
+	@status=0; TIMEFORMAT="wakeup: wall %R s, cpu %U s"; \
+	time signoff sim benches/design/design.toml wakeup --corner typical,slow_cold -j 2 \
+	  --out $(WAKEUP) > build/design/wakeup.log 2>&1 || status=1; \
+	for corner in typical slow_cold; do \
+	  log=$(WAKEUP)/spec/wakeup/$$corner/run.log; \
+	  grep -E '^instant ' $$log | sed "s/^/wakeup $$corner: /"; \
+	  grep -E '^(power_up|pd_exit)_[a-z_]+ = ' $$log | sed "s/^/wakeup $$corner: /"; \
+	  grep -q '^pd_exit_cm_conversions = ' $$log || { echo "wakeup $$corner: no figures (see $$log)"; status=1; }; \
+	done; exit $$status

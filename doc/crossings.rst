@@ -1,0 +1,268 @@
+Corner crossings and whole-converter mismatch
+=============================================
+
+The locked corners pair slow transistors with low supply and cold, and fast
+transistors with high supply and heat. The specification's ranges also allow
+the crossings below, so we ran each block's shortest bench once at each of
+them, outside CI.
+
+========================= =========== ======= =========== =====================
+Crossing                  Transistors VDD (V) Temperature Resistors, capacitors
+========================= =========== ======= =========== =====================
+slow_hot                  ss          1.08    85 C        wcs
+fast_hot_low_vdd          ff          1.08    85 C        bcs
+slow_cold_fast_passives   ss          1.08    -40 C       bcs
+fast_hot_slow_passives    ff          1.32    85 C        wcs
+slow_cold_trough          ss          1.06    -40 C       wcs
+========================= =========== ======= =========== =====================
+
+The HBT corner follows the passives, and no HBT is used. slow_cold_trough is
+slow_cold at the trough of 40 mVpp of supply ripple.
+
+The decision bench runs through signoff, with the crossings added as corners
+in benches/design/design.toml, which includes the sign-off configuration. The
+sampling and kickback testbenches take the corner files of the same names in
+benches/design/. One command makes all runs, five at a time, and keeps the
+logs in build/design/crossings::
+
+    make crossings
+
+The figures below come from ``make crossings CROSSING_CORES=3`` on commit
+9ad1184, with the files of this note not yet committed. At that commit the
+decision bench simulates the comparator from the capacitance-only extraction
+of its drawn layout, and the sampling and kickback testbenches include its
+schematic. For comparison, the locked corners were run at the same commit
+with ``signoff sim signoff/caurel.toml decision``, ``make sampling`` and
+``make kickback``. The run took 302 s (755 s of CPU) for the ten decision
+runs and 1583 s (3996 s of CPU) for the ten design runs.
+
+Decision bench
+--------------
+
+Every timed decision saw 1.000 mV at the plate (``plate_rise_mv`` and
+``plate_fall_mv`` within 0.1 uV of 1 and -1). The limit on ``delay_ns`` is the
+specification's 2.5 ns.
+
+============================== ======== ============= ============= ======= =========
+Corner                         delay_ns delay_rise_ns delay_fall_ns kick_mv energy_fj
+============================== ======== ============= ============= ======= =========
+slow_hot                       1.717    1.426         1.717         0.18    127
+fast_hot_low_vdd               1.185    0.948         1.185         0.75    157
+slow_cold_fast_passives        1.530    1.347         1.530         0.25    106
+fast_hot_slow_passives         0.853    0.714         0.853         2.05    230
+slow_cold_trough               1.619    1.424         1.619         0.21    103
+slow_cold_trough at 85 C       1.798    1.494         1.798         0.18    122
+typical                        1.037    0.864         1.037         1.64    157
+slow_cold                      1.533    1.346         1.533         0.22    106
+fast_hot                       0.852    0.713         0.852         2.37    229
+Limit                          2.5
+============================== ======== ============= ============= ======= =========
+
+The sign-off row ``decision_time_slow_hot`` adds 85 C to every corner that
+``--corner`` names, which gave the row at ss, 1.06 V and 85 C. It is the
+slowest case, with 0.70 ns of margin. Heat slows this comparator more than
+cold does at ss (1.72 against 1.53 ns at 1.08 V), as the note on comparator
+regeneration at slow_cold found on the schematic. The passives barely matter
+to the comparator.
+
+On the comparator's schematic (commit a8f409b) the five crossings gave 1.465,
+1.030, 1.314, 0.744 and 1.388 ns in the order of the table, and the hot
+trough 1.533 ns. The extraction adds 15 to 17 %.
+
+Sampling network
+----------------
+
+The track error at 40 ns is the worst of the twelve 64-unit halves from
+either rail to 0.5, 0.6 and 0.7 V. The top-plate and input track errors are
+amplitudes for a 1 V peak differential input at 2 MHz, and the time constant
+beside each is the amplitude over 2 pi f times 1 V, so that it can be held to
+the budgets of the notes on the sampling network and DAC and on the input
+switch.
+
+========================= ============= ============= ================== ==================
+Corner                    Track error   Track error   Top-plate error    Input error
+                          at 2 ns (LSB) at 40 ns      (mV, ns)           (mV, ns)
+                                        (LSB)
+========================= ============= ============= ================== ==================
+slow_hot                  0.42          1.3e-5        1.47, 0.117        3.96, 0.315
+fast_hot_low_vdd          0.05          3.3e-4        0.58, 0.046        1.71, 0.136
+slow_cold_fast_passives   0.57          0             1.68, 0.133        5.74, 0.457
+fast_hot_slow_passives    0.01          2.2e-4        0.49, 0.039        1.09, 0.086
+slow_cold_trough          1.18          0             1.97, 0.157        7.30, **0.581**
+slow_cold                 0.83          0             2.02, 0.161        6.48, **0.516**
+typical                   0.09          1.3e-5        1.00, 0.080        1.61, 0.128
+fast_hot                  0.01          2.2e-4        0.40, 0.032        0.97, 0.077
+Budget                                  0.5           0.2 ns at          R_on C 0.5 ns at
+                                                      slow_cold          slow_cold, 0.2 ns
+                                                                         at typical
+========================= ============= ============= ================== ==================
+
+The phases keep their order at every crossing. The gaps are between 50 %
+crossings, and VX is read before tracking and at the sampling instant.
+
+========================= ========= ========= ========= ========= ========== ========== ==============
+Corner                    DRIVE to  DRIVE to  TOP to    TRACK to  DRIVE_B    VX change  Phase energy
+                          TOP (ps)  TRACK     TRACK     DRIVE     lag (ps)   at sample  (pJ)
+                                    (ps)      (ps)      (ps)                 (mV)
+========================= ========= ========= ========= ========= ========== ========== ==============
+slow_hot                  627       1387      944       575       151        0.04       0.70
+fast_hot_low_vdd          430       942       668       376       93         -0.22      0.80
+slow_cold_fast_passives   598       1287      883       551       159        0.22       0.68
+fast_hot_slow_passives    312       697       518       272       59         -0.21      1.19
+slow_cold_trough          633       1355      929       581       170        0.17       0.66
+========================= ========= ========= ========= ========= ========== ========== ==============
+
+The kick on VX when tracking starts is 14 to 33 mV, the largest at
+fast_hot_low_vdd, and is gone at the sampling instant. TRACK_B rises 32 to
+102 ps before TRACK falls, and TOP_B within 36 ps of TOP.
+
+The input track error misses its budget at slow_cold_trough, and at the
+locked slow_cold as well. The commit 9ad1184 added 25 fF of strap to each
+64-unit bottom plate (about 17 % of its capacitance), and slow_cold rose from
+the 5.7 mV recorded in the note on the sampling network and DAC to 6.48 mV. The budget is an R_on
+C figure whose basis is a third harmonic below -56 dBc at 2 MHz. The lag
+measured here is mostly linear, and its harmonic part has not been separated,
+so whether the harmonic budget is missed is not known. This is listed below.
+
+DAC drivers against the comparator kick
+---------------------------------------
+
+The worst error is the largest move of the plate difference against a
+1.5 mV residue within 0.5 ns of the comparator edge, and the budget is the
+1 mV that the DAC drivers were sized for. The time constants are those of a
+64-unit half.
+
+========================= ======= =========== =========== ========= ========== ==========
+Corner                    Ratio k End-pattern Mid-pattern Wrong of  Fall       Rise
+                                  error (mV)  error (mV)  24        tau (ns)   tau (ns)
+========================= ======= =========== =========== ========= ========== ==========
+slow_hot                  0.887   0.53        0.17        0         0.220      0.185
+fast_hot_low_vdd          0.867   **1.86**    0.26        **4**     0.146      0.102
+slow_cold_fast_passives   0.868   0.36        0.26        0         0.188      0.164
+fast_hot_slow_passives    0.888   0.59        0.20        0         0.111      0.123
+slow_cold_trough          0.887   0.48        0.22        0         0.224      0.179
+slow_cold                 0.887   0.35        0.22        0         0.208      0.181
+typical                   0.879   0.82        0.23        0         0.128      0.144
+fast_hot                  0.869   0.59        0.22        0         0.100      0.111
+Budget                            1           1           0         1.2        1.2
+========================= ======= =========== =========== ========= ========== ==========
+
+The VREF charge over the pattern step and three decisions is 542 to 586 fC,
+and the phase generator's over sampling 428 to 589 fC.
+
+Failure at fast_hot_low_vdd
+---------------------------
+
+At ff, 1.08 V and 85 C the end-of-range patterns fail. Two of four decisions
+at -1.5 mV (code 0 pattern) and two of four at +1.5 mV (code 255 pattern) come
+out wrong, with 1.86 and 1.73 mV against the residue. The circuit was not
+changed.
+
+The pull-down of each half is two NMOS whose gates swing to VDD, and the
+pull-up is two PMOS whose source is VREF, with their n-well at VDD. At low
+VDD the NMOS lose gate drive, while the PMOS keep 1.0 V of gate drive and
+lose most of their body bias. The fall time constant rose from 0.100 ns at
+fast_hot to 0.146 ns, and the rise time constant stayed near 0.1 ns. At the
+ends of the range one array's bottoms sit on the pull-downs and the other's
+on the pull-ups, so the 44 ps between them turns the comparator's
+common-mode kick into a difference, as the note on the DAC drivers against
+the comparator kick describes.
+The Wp = 3.5 Wn ratio keeps the two within 27 ps at the locked corners,
+where the fast process comes with 1.32 V. slow_hot and slow_cold_trough show
+35 and 45 ps and still pass with 0.53 and 0.48 mV, because the slow
+comparator's kick is smaller and slower. The failure needs both the fast
+comparator and the low supply.
+
+The same patterns also show a static plate offset before any decision. The
+first placement of the residue missed by 2.8 to 3.0 mV at the code 0 pattern
+and by -2.4 to -2.5 mV at the code 255 pattern, against 0.1 to 0.3 mV at every
+other corner and for the mid-scale pattern. The testbench corrects it before
+the decisions, so it does not cause the wrong decisions above. It appears
+only where the plate difference is large (about 0.86 V between sampling and
+the pattern step). A likely source is leakage of the switch across the top
+plates, whose PMOS gate sits at VDD while the upper plate is near 1.04 V, so
+it is barely off at 1.08 V. This has not been confirmed.
+
+In the whole converter the crossing costs one code. The convert bench at the
+same commit read code 2 as 3 at fast_hot_low_vdd (1 LSB, the first
+conversion after reset) and all eight codes right at fast_hot::
+
+    signoff sim benches/design/design.toml convert --corner fast_hot_low_vdd
+    signoff sim signoff/caurel.toml convert --corner fast_hot
+
+They took 810 and 1032 s of CPU. An error of 1 LSB is within the
+specification's 2 LSB at every corner, but the driver budget is missed, so
+the case stays open in the note on the DAC drivers at a fast process and
+low supply.
+
+Mismatch of the whole converter
+-------------------------------
+
+Mismatch turns common-mode supply ripple into a difference, so we ran the
+ripple and convert benches with five fixed-seed mismatch samples at
+typical::
+
+    make mismatch
+
+This runs ``signoff sim signoff/caurel.toml BENCH --corner typical
+--samples 5`` for both benches side by side on three and two cores. signoff
+takes the kit's mismatch model sections and seeds sample N with ``seed=N``,
+and the nominal run comes with the samples. The run was made on commit
+a8f409b, with a sign-off row for the decision bench not yet committed, which
+these benches do not use. At that revision the comparator is simulated from
+its schematic, and the DAC array has no bottom-plate wire loads. Ripple took
+2196 s (6439 s of CPU) and convert 2347 s (4629 s of CPU).
+
+Ripple holds a mid-scale input (centre of code 128) with 40 mVpp of 1.1 MHz
+on VDD. Every sample gave one code in all twelve conversions.
+
+=========== ============================== ===========
+Sample      Codes, conversions 1 to 12      code_spread
+=========== ============================== ===========
+nominal     128 in all twelve              0
+1           129 in all twelve              0
+2           128 in all twelve              0
+3           128 in all twelve              0
+4           128 in all twelve              0
+5           128 in all twelve              0
+Limit                                      2
+=========== ============================== ===========
+
+Convert converts eight DC inputs at code centres.
+
+=========== === === === === === === === === =========
+Ideal code  2   131 253 112 4   200 251 56  error_lsb
+=========== === === === === === === === === =========
+nominal     2   131 253 112 4   200 251 56  0
+1           3   132 254 113 5   201 252 57  1
+2           1   130 253 111 3   200 251 55  1
+3           2   131 253 112 4   200 251 56  0
+4           2   131 253 112 4   200 251 56  0
+5           2   131 253 112 4   200 251 56  0
+Limit                                       1
+=========== === === === === === === === === =========
+
+No sample breaks a limit, but samples 1 and 2 reach the 1 LSB of the typical
+row with no margin. Sample 1 moves every code up by one, which is an offset of
+more than half an LSB (3.9 mV at the input). Sample 2 moves the five codes up
+to 131 down by one and leaves 200, 251 and 253, so an offset near half an LSB
+combines there with the DAC's mismatch. The inputs sit at code centres, so one
+code of error needs 3.9 mV of input-referred error. The comparator's offset
+sigma of 2.34 mV at the plate is about 2.7 mV at the input (k near 0.88), so
+about one sample in seven moves by a code from offset alone, and two in five
+is within what five samples can tell. An error of 2 LSB would need about
+11.7 mV, more than four sigma.
+
+Open
+----
+
+- fast_hot_low_vdd fails the kickback testbench (1.86 mV against 1 mV, four
+  wrong decisions of 24) and costs code 2 one LSB in the convert bench. The
+  drivers must be balanced for a fast process at 1.08 V.
+- The static plate offset of about 2.7 mV at the end-of-range patterns at
+  fast_hot_low_vdd is not explained.
+- The input track error reads as 0.52 ns at slow_cold and 0.58 ns at
+  slow_cold_trough against the 0.5 ns R_on C budget since the bottom-plate
+  wire loads. Its harmonic part must be separated, or the switch widened.
+- The mismatch runs predate the drawn comparator and the bottom-plate wire
+  loads, and were not repeated at commit 9ad1184.
