@@ -130,7 +130,10 @@ its own configuration with kit parts only around it, decides in 1.04, 1.54 and
 
 The extraction is 0.13 to 0.22 ns slower than the schematic, from the 36.7 fF
 of wiring. The offset sigma is lower than the 2.34 mV that the schematic gave in
-the first cut's sign-off run, and we have not traced the difference.
+the first cut's sign-off run. The extraction renumbers the devices, so a fixed
+seed need not give a device the draw that it had on the schematic, and the
+sigma of 30 samples scatters by about 13 % (one sigma) from one set of draws to
+another. We have not checked that this is the whole difference.
 
 Schematic results of the first cut
 ----------------------------------

@@ -253,6 +253,25 @@ about one sample in seven moves by a code from offset alone, and two in five
 is within what five samples can tell. An error of 2 LSB would need about
 11.7 mV, more than four sigma.
 
+Mismatch on the drawn comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We repeated both benches on commit 9ad1184, where the comparator is simulated
+from its extraction and the DAC array has its bottom-plate wire loads, with
+the same five seeds::
+
+    signoff sim signoff/caurel.toml ripple --corner typical --samples 5 -j 3
+    signoff sim signoff/caurel.toml convert --corner typical --samples 5 -j 2
+
+Both ran side by side, ripple in 2395 s (7089 s of CPU) and convert in 2587 s
+(5057 s of CPU), partly beside the wake-up run. Every ripple sample gave one code in all twelve conversions,
+128 except sample 2 at 129, so every code_spread is 0. Convert gave all eight
+codes exact in every sample but sample 2, which moved every code up by one
+(error_lsb 1). The sample that moves is not the same as on the schematic. The
+extraction renumbers the comparator's devices, so a seed need not give a
+device the draw that it had on the schematic. We have not checked that this is
+the whole cause.
+
 Open
 ----
 
@@ -264,5 +283,5 @@ Open
 - The input track error reads as 0.52 ns at slow_cold and 0.58 ns at
   slow_cold_trough against the 0.5 ns R_on C budget since the bottom-plate
   wire loads. Its harmonic part must be separated, or the switch widened.
-- The mismatch runs predate the drawn comparator and the bottom-plate wire
-  loads, and were not repeated at commit 9ad1184.
+- One sample of five still reaches the typical row's 1 LSB with no margin,
+  as comparator offset alone would in about one sample in seven.
