@@ -102,7 +102,7 @@ Results on the extraction
 The comparator is drawn (see the comparator layout note), and every sign-off
 bench simulates its capacitance-only extraction. The clock buffer, the top
 switch and the kit cells around it stay schematic. The figures below come from
-``bash .ci/run`` in a clean clone of commit 9ad1184, which ran
+``bash .ci/run`` in a clean clone of commit 3bc2399, which ran
 ``signoff run signoff/caurel.toml`` and ``signoff run signoff/comparator.toml``.
 Each decision is timed at exactly 1 mV at the plate (1.000 and -1.000 mV).
 

@@ -26,7 +26,7 @@ The comparator is a StrongARM latch with no preamplifier. An NMOS input pair on 
 
 ## Results
 
-All figures below come from one sign-off run, `bash .ci/run` in a clean clone of commit 9ad1184, at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's. The comparator is drawn, and every bench simulates its capacitance-only extraction, while the other blocks are schematics with estimated wire loads. The Source column says which.
+All figures below come from one sign-off run, `bash .ci/run` in a clean clone of commit 3bc2399 with the shared folder beside it, at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's. The comparator is drawn, and every bench simulates its capacitance-only extraction, while the other blocks are schematics with estimated wire loads. The Source column says which.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -94,6 +94,6 @@ Other tools: ngspice 45 with XSPICE d_cosim, Verilator 5 (through ngspice's vlng
 
 ## CPU time
 
-One whole-converter conversion (ten clock cycles, 250 ns) takes about 50 s of CPU on one ngspice thread at any corner. The typical convert run simulates 2.3 us, about nine conversions with the reset, and took 7 min 18 s of CPU when run alone on an earlier revision of the DAC drivers. In the sign-off run of commit 439934c, with the convert and ripple benches run in parallel, the whole `.ci/run` took 17.9 min on 8 cores (90 min of CPU). The whole-converter benches are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
+In the sign-off run of commit 3bc2399 on 8 cores the whole `.ci/run` took 26.0 min of wall time and 129 min of CPU. The whole-converter benches took most of it: each convert run about 14.7 min and each ripple run about 18.2 min on one ngspice thread, 99 min for the three corners of both. The 30 offset samples took 26 min, the four decision runs 5 min, and the drawn comparator's configuration with its two faults about 1 min. On a machine with 2 cores the same run needs at least 65 min. The whole-converter benches are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
 
 There is no feedback amplifier and no self-biased block in the macro, so no stability or start-up row applies.
