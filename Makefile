@@ -1,7 +1,9 @@
-# Caurel build: netlists from xschem, the DAC array, the control's co-simulation library, then sign-off.
+# Caurel build: netlists from xschem, the DAC array, the control's co-simulation library, the
+# comparator's layout, then the measurement tests and sign-off.
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -1,6 +1,5 @@
 # DRAWN COMPARATOR
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-picture
 

@@ -1,5 +1,4 @@
 # RULE FIGURES
-PYTHON_EXE ?= /opt/eda/bin/python3
 RULES_GDS := build/layout/comparator.gds
 
 .PHONY: rules rules-test
