@@ -35,7 +35,7 @@ vinn vinn_source 0 pwl(0 {cm-d0}
 + {tstep+5*tconv} {cm-d5} {tstep+5*tconv+tedge} {cm-d6}
 + {tstep+6*tconv} {cm-d6} {tstep+6*tconv+tedge} {cm-d7})
 
-.tran 50p 2300n
+.tran 0.2n 2300n
 .save v(vdd) v(vref_source) v(vinp_source) v(vinn_source) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref) i(v.xadc.vlogic)
 
 .control

@@ -48,7 +48,7 @@ xcomparator vdd 0 cmp_clk pd inp inn q qb comparator
 * LOGIC LOAD
 xflop flop_q flop_qn clk_out q vdd_logic vdd_logic 0 sg13g2_dfrbp_1
 
-.tran 50p 129n
+.tran 0.2n 129n
 .save v(q) v(vdd)
 
 .control
