@@ -1,5 +1,6 @@
 # Caurel build: netlists from xschem, the DAC array, the control's co-simulation library, the
-# comparator's layout, then the measurement tests and sign-off.
+# comparator's layout, the real-number model and the logic benches, then the measurement tests
+# and sign-off.
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -12,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists dac-array cosim control-smoke switch-sweep sampling kickback figure-cases test convert clean
 
-all: netlists dac-array cosim layout
+all: netlists dac-array cosim layout model logic
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -78,17 +79,20 @@ kickback: netlists dac-array | build/design
 build/design:
 	mkdir -p $@
 
-# LAYOUT, RULE FIGURES, CROSSINGS
+# LAYOUT, RULE FIGURES, CROSSINGS, MODEL, LOGIC, FLOW
 include layout/layout.mk
 include layout/rules.mk
 include benches/design/crossings.mk
+include model/model.mk
+include model/blocks.mk
+include flow/flow.mk
 
 # MEASUREMENT TESTS
 figure-cases:
 	tclsh tests/figure_cases.tcl
 
 # SIGN-OFF
-test: all figure-cases rules-test rules
+test: all figure-cases rules-test rules model-test logic-test fits-test sndr-test flow-test
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 convert: all

@@ -83,10 +83,25 @@ proc delay_ns {values} {
     return [expr {max($rise, $fall)}]
 }
 
+# Largest difference between the model's codes and the transistors' on the eight DC inputs.
+proc difference_lsb {values} {
+    set largest -1
+    for {set k 0} {$k < 8} {incr k} {
+        set difference [expr {abs([code $values model_$k] - [code $values transistor_$k])}]
+        if {$difference > $largest} {
+            set largest $difference
+        }
+    }
+    if {[dict exists $values model_8] || [dict exists $values transistor_8]} {
+        fail "more than eight codes were printed"
+    }
+    return $largest
+}
+
 # MAIN
-set figures {convert error_lsb ripple code_spread decision delay_ns}
+set figures {convert error_lsb ripple code_spread decision delay_ns agreement difference_lsb}
 if {[llength $argv] < 1 || [llength $argv] > 2 || ![dict exists $figures [lindex $argv 0]]} {
-    fail "usage: tclsh benches/figures.tcl convert|ripple|decision \[LOG\]"
+    fail "usage: tclsh benches/figures.tcl convert|ripple|decision|agreement \[LOG\]"
 }
 if {[llength $argv] == 2} {
     set log [lindex $argv 1]
