@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists dac-array cosim control-smoke switch-sweep sampling kickback figure-cases test convert clean
+.PHONY: all netlists dac-array cosim control-smoke switch-sweep sampling kickback figure-cases test convert clean datasheet-plots
 
 all: netlists dac-array cosim layout model logic
 
@@ -100,3 +100,10 @@ convert: all
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS
+# Outside CI, from the typical run of the model bench, which must be made first:
+# signoff sim signoff/caurel.toml model --corner typical
+PLOT_RUN ?= build/signoff/caurel.sim.model/spec/model/typical
+datasheet-plots: model
+	python3 model/plots.py --params $(PLOT_RUN)/params.txt --codes $(PLOT_RUN)/codes.txt --out doc

@@ -209,3 +209,86 @@ and at 655 ns. A scratch run with ``PD`` high from 1 ns after rise 8 of the
 first conversion (input at code 131) showed ``SAMPLE`` high, ``CMP_EN`` and
 the DOWN lines low during power-down, no ``VALID`` for the cut conversion,
 and ``code = 44`` at the first ``VALID`` after release.
+
+Logic bench
+-----------
+
+``benches/logic_tb.sv`` is a self-checking Verilator testbench of the control
+around the real-number model of the converter (see the note on the
+real-number model), with the parameter file ``tests/cases/logic/typical.params``
+and no noise or mismatch, so that every expected code is exact. It checks:
+
+- codes against the ideal for inputs across the whole range, both ends
+  included,
+- ``RST_N`` asserted in each of the ten cycles of a conversion at several
+  offsets within the cycle, after which ``VALID`` stays low until a whole
+  conversion has run and the next code is right,
+- ``PD`` asserted at seeded times within each of the ten cycles, with
+  ``DECISION`` forced low by the comparator while ``PD`` is high, with no
+  ``VALID`` for the cut conversion and the right code after release,
+- ``PD`` rising 1 ns after rise 8 with an input at the centre of code 131,
+- the reset values of the outputs after every rising edge while ``RST_N`` or
+  ``PD`` is held.
+
+It prints each failed check and then ``failures = N`` and ``checks = M``. On
+``rtl/sar_control.sv`` it made 571 checks with no failure.
+
+The last check was added when the planted fault below (``PD`` through the
+synchroniser only) first passed the code 131 case: with zero delays the
+synchronised reset lands on the same edge as rise 0, and ``VALID`` pulsed
+for zero time. The fault now fails 55 of 578 checks.
+
+Reset test
+----------
+
+``benches/reset_tb.sv`` runs the control alone in Icarus Verilog
+(``iverilog -g2012``). It holds ``RST_N`` low, clocks once in reset, and then
+checks every output bit for x or z at 49 points (in reset, over 30 running
+edges, and at ``PD`` entry and exit). It prints each unknown bit and
+``unknown_outputs = N``, which was 0.
+
+``benches/logic.tcl`` runs both as the sign-off bench ``logic``, after
+``make logic`` has built them. A bench older than one of its sources, a crash
+or a missing count fails the bench.
+
+Place and route
+---------------
+
+``flow/flow.tcl`` runs the stock ORFS flow for ihp-sg13g2 on the control with
+``flow/config.mk`` and ``flow/sar_control.sdc``, all in its own work folder.
+It then times the routed netlist with OpenSTA at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner a session, with
+a derate of 0.95 early and 1.05 late on cells and nets, and takes the power
+at typical with the activity of a gate-level simulation of continuous
+conversion (a seeded ``DECISION`` each cycle, every code checked).
+
+The SDC takes ``DECISION`` as arriving 2.5 ns after the falling edge, gives
+the analog outputs 11 ns before the falling edge at which the comparator
+decides (the DAC needs 7.5 ns for 9-bit settling), and gives ``DOUT`` and
+``VALID`` half a cycle for the chip's logic. ``RST_N`` and ``PD`` are
+asynchronous, get no hold check and are bounded to 2 ns, because a slow clear
+would widen the window in which a forced bit is registered.
+
+The flow uses the kit's Liberty (revision 0.1.4) in place of the platform's
+older copy, repairs at both corners, and takes the cell grid's track pitches.
+Three traps were met: Yosys keeps a Liberty cache under ``TMPDIR`` and
+OpenROAD's image writer a folder under ``XDG_RUNTIME_DIR``, so both point into
+the work folder; OpenSTA only warns on a name that matches nothing, so any
+warning fails the run; and the router's reports are empty when clean, so the
+violations are also read from the route log.
+
+The run of ``signoff sim signoff/caurel.toml flow`` on the files of commit 4bb146b gave:
+
+================================ =========================================
+Figure                           Value
+================================ =========================================
+Setup slack, worst corner        0.329 ns (slow, ``DOWN_N[2]``); 0.976 ns fast
+Hold slack, worst corner         0.125 ns (fast, ``release_sync[1]``); 0.296 ns slow
+Detailed-route and antenna       0 violations
+Power at typical, 4 MS/s         0.1206 mW
+Cells                            163 (32 flip-flops, 37 repair buffers,
+                                 9 clock buffers) and 1090 fill cells
+Cell area                        2785 um2 at 42 % utilisation,
+                                 die 118.9 x 118.9 um
+Run time                         about 60 s on 2 threads
+================================ =========================================

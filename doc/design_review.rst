@@ -26,8 +26,8 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - Input switch length chosen from a conductance sweep against L at slow_cold, sized for
        0.5 LSB settling from either rail in 40 ns and R_on C at most 0.5 ns at slow_cold.
      - Switch sweep (``make switch-sweep``), track settling in the sampling run (``make sampling``),
-       convert bench at slow_cold with mid-scale inputs after end-of-range codes. The model's
-       track-error block run is not built.
+       convert bench at slow_cold with mid-scale inputs after end-of-range codes, and the
+       model's track-error block run at every corner.
    * - R2
      - Every driver is an inverter with one input, so at the start state 255 of 256 units sit at
        VREF, the top plates go to about 1.06 V and every DOWN step is common mode.
@@ -41,27 +41,29 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - blocks codes
      - INP is TOPN and INN is TOPP. Q high sets the bit and selects DOWN_N[j]. The model will use
        the same convention.
-     - Convert bench inputs near both ends. The agreement bench is not built.
+     - Convert bench inputs near both ends, and the agreement bench, in which the model with
+       the same convention matches the transistors' codes at every corner.
    * - R4
      - Bit 0 is registered on the same edge at which DOUT loads the SAR register, so DOUT[0] is
        stale and the centre of code 145 reads 144.
      - risks codes (hidden)
      - DOUT takes SAR[7:1] and DECISION directly at rise 0.
-     - Convert bench (error of 0 expected at typical). The logic bench is not built.
+     - Convert bench (error of 0 at typical) and the logic bench's codes across the range.
    * - R5
      - d_cosim starts every output at 0, and VALID could pulse at the first cycle 0 after reset
        with DOUT at its reset value, so the ripple bench would count a code 0.
      - risks supply ripple, codes
      - RST_N through a synchroniser, SAMPLE high and VALID low in reset, VALID only after a complete
        conversion, benches hold RST_N low for more than three cycles and count from the first VALID.
-     - Ripple and convert benches. The Icarus reset test and the logic bench are not built.
+     - Ripple and convert benches, the Icarus reset test (no unknown output after one clock in
+       reset) and the logic bench's reset in every cycle of a conversion.
    * - R6
      - PD in cycle 5 keeps the comparator firing, and on exit the control resumes at cycle 5 with
        floating top plates.
      - minor
      - CMP_CLK = not CLK and CMP_EN and not PD. PD forces QB high and Q low. PD exit restarts at
        cycle 0 and VALID waits for a whole conversion.
-     - Decision bench PD pulse. The logic bench's PD sequence is not built.
+     - Decision bench PD pulse, and the logic bench's PD at seeded times in every cycle.
    * - R7
      - At the operating point the symmetric NAND latch solves to Q = QB = VDD/2, so a delay to Q
        crossing VDD/2 reads near zero, or Q never moves after PD.
@@ -75,14 +77,17 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - minor
      - .noise on a copy of the comparator held in its integration phase with the latch pair open,
        integrated over the integration time and labelled an estimate.
-     - The model's noise block run, not built yet.
+     - The model's noise block run at every corner (0.25, 0.20 and 0.29 mV at typical,
+       slow_cold and fast_hot), after a check that the kit's MOS and rppd models make noise
+       in ``.noise`` here.
    * - R9
      - A 2.0 Vppd tone spans all 256 codes, so an offset clips one peak. The review model gives
        45.7 dB at 12 mV, while a mismatch-free model reads 49.3 dB.
      - risks SNDR
      - Offset designed for 2.5 mV sigma. The model bench also prints the SNDR at a 7.5 mV offset,
        and the datasheet shows SNDR against offset.
-     - Offset bench. The model bench's sndr_offset_db is not built.
+     - Offset bench, and the model bench's ``sndr_offset_db`` (47.66, 47.09 and 47.63 dB at
+       typical, slow_cold and fast_hot). The datasheet shows SNDR against offset.
    * - R10
      - About 100 whole-converter conversions a sign-off run at 0.5 to 1.5 min each may pass the
        30 min time-out of a run.
@@ -104,8 +109,10 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - The top switches get a time constant and linearity budget at slow_cold. The model must take
        the track error from a transient run of the whole sampling network (top switches and the
        previous DAC state included), at the test frequency.
-     - Top switch budget in the DAC design note. The model's track-error run is not built and its
-       rule stands with the model's row in ``signoff/pending``.
+     - Top switch budget in the DAC design note, and the model's track-error block run, a
+       transient of both arrays, the top switch, the phase generator and VX at the test
+       frequency with changing previous DAC states. It puts the third harmonic at -55.9 dBc at
+       slow_cold, 0.1 dB above the budget, which stands in ``signoff/pending``.
    * - S2
      - PD rising 1 ns after rise 8 with an input of code 131 forces Q low at once, while a PD that
        reaches the control through a synchroniser arrives after rise 0, so DOUT reads 128 and VALID
@@ -113,8 +120,9 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - risks codes, PD is specified
      - PD resets the control as RST_N does, asserted asynchronously and released through the
        synchroniser.
-     - The logic bench must force DECISION low with PD and assert PD at arbitrary times within a
-       cycle. It is not built and stands in ``signoff/pending``.
+     - The logic bench (PD at seeded times in every cycle with DECISION forced low, and this
+       case), and the control fault, which takes PD through the synchroniser only and fails
+       55 of its 578 checks.
    * - S3
      - The offset and decision rows are marked extracted, but the configuration is of kind models,
        which judges schematics. A drawn comparator 40 % slower than its schematic, or with an LVS
@@ -176,7 +184,9 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - risks the fault check
      - The DAC fault must be large by construction (dropping the 1-unit halves gives about
        40 dB), with the faulted SNDR recorded at each corner first.
-     - Not built. The DAC fault comes with the model and stands in ``signoff/pending``.
+     - The DAC fault of ``signoff/caurel.toml`` (the weight loop stops before the 1-unit
+       halves), caught by the SNDR row at 41.37, 41.13 and 41.48 dB at typical, slow_cold and
+       fast_hot.
    * - D4
      - The worst-picks of the benches (convert's error of eight codes, the decision bench's worse
        polarity, the ripple bench's code spread) had no tests, so a pick that kept the last value
@@ -217,7 +227,7 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
        so the case stands in ``signoff/pending``.
      - Convert and ripple benches at every corner, with the loads in the array. The sampling
        run at the corner crossings (``make crossings``). The model's track-error block run,
-       not built.
+       which puts the third harmonic at -55.9 dBc at slow_cold.
    * - P3
      - The control's upper edge is the analog row's lower edge, so the top plates sit within
        8 um of its switching nets. 3.6 fF of coupling from a net that holds one level at the
@@ -253,3 +263,32 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - Not found yet. The across switch's PMOS, barely off at 1.08 V with a plate near 1.04 V,
        is the likely leak. The case stands in ``signoff/pending``.
      - Kickback run at the corner crossings.
+   * - D5
+     - The measurements written with the model and the flow pick a largest, fit or read a
+       report: the agreement's largest code difference, the SNDR, the regeneration time
+       constant, the noise integration, the track fit, the flow's slack, violations and
+       power, and the model's parameter file. A pick that kept the last value, a one-sided
+       density taken as two-sided, or a truncated report read as clean would pass unnoticed.
+     - risks SNDR, agreement, slack
+     - Each has short cases of known answer, unequal values in both orders where it picks, and
+       missing, garbled or truncated inputs that must fail.
+     - ``make test`` before the sign-off: ``figure-cases`` (agreement), ``sndr-test`` (19
+       pytest cases), ``fits-test`` (126 cases, a factor of the square root of 2 in the noise
+       integration among them), ``flow-test`` (30 cases, worse corner first and last),
+       ``model-test`` (39 cases) and ``logic-test`` (20 cases).
+   * - M1
+     - A command bench gets no start-up file, so ngspice ran the first block runs without the
+       kit's OSDI models, warned ``Unknown model type psp103va - ignored`` and printed
+       figures of a circuit with no transistor.
+     - blocks every model figure
+     - Each script writes its own start-up file with the OSDI models and fails on that
+       warning (note on kit models missing in a command bench).
+     - The block runs and the agreement bench at every corner. The noise check also reads
+       the MOS drain noise as 0.86 of 4kT gm, which needs the devices.
+   * - M2
+     - With zero delays in the logic bench, the control fault that takes PD through the
+       synchroniser raised VALID for zero time at rise 0, and the case of S2 passed it.
+     - risks the logic bench
+     - The bench checks every output against its reset value after each rising edge while PD
+       or RST_N is held (note on the VALID pulse of zero width).
+     - The control fault of ``signoff/caurel.toml``.
