@@ -44,6 +44,7 @@ module caurel_analog_model (
   real track_offset_mv;
   real track_tau_ns;
   real track_tau2_ns_per_v2;
+  real track_tau4_ns_per_v4;
   real units [HALVES];
 
   // DAC STATE
@@ -214,6 +215,7 @@ module caurel_analog_model (
     track_offset_mv       = parameter_value["track_offset_mv"];
     track_tau_ns          = parameter_value["track_tau_ns"];
     track_tau2_ns_per_v2  = parameter_value["track_tau2_ns_per_v2"];
+    track_tau4_ns_per_v4  = parameter_value["track_tau4_ns_per_v4"];
 
     total_units = 0.0;
     for (int slot = 0; slot < HALVES; slot++) begin
@@ -268,6 +270,7 @@ module caurel_analog_model (
     key_names.push_back("track_offset_mv");
     key_names.push_back("track_tau_ns");
     key_names.push_back("track_tau2_ns_per_v2");
+    key_names.push_back("track_tau4_ns_per_v4");
 
     if (!$value$plusargs("params=%s", parameter_path))
       $fatal(1, "model: no parameter file given (+params=FILE)");
@@ -335,7 +338,7 @@ module caurel_analog_model (
 
   // SAMPLING NETWORK
   task automatic take_sample();
-    real now, level_p, level_n, slope_p, slope_n, input_level, input_slope, common_mode, stored;
+    real now, level_p, level_n, slope_p, slope_n, input_level, input_slope, common_mode, square, stored;
     now = $realtime;
 
     if (history_count >= 3 && now - history_time[2] <= STREAM_GAP_NS
@@ -353,7 +356,9 @@ module caurel_analog_model (
     input_level = level_p - level_n;
     input_slope = slope_p - slope_n;
     common_mode = 0.5 * (level_p + level_n);
-    stored = input_level - (track_tau_ns + track_tau2_ns_per_v2 * input_level * input_level) * input_slope
+    square = input_level * input_level;
+    stored = input_level
+             - (track_tau_ns + track_tau2_ns_per_v2 * square + track_tau4_ns_per_v4 * square * square) * input_slope
              + track_offset_mv * 1.0e-3;
 
     sampled_bottom[0] = common_mode + 0.5 * stored;

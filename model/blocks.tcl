@@ -275,7 +275,9 @@ dict set figures integrating_tail_v [figure $values tail_v]
 # DOWN lines clear when SAMPLE rises and take the state that the conversion of the last sample
 # would end with 12.5 ns after it falls, so every track phase starts from the previous DAC
 # state. The first frame starts from the operating point and is left out of the fit.
-set frames 17
+# The x^4 term rests on the samples near the zero crossings, where the lag peaks at slow_cold,
+# so 24 frames are fitted, seven of them below 0.4 V.
+set frames 25
 set frame_ns 75.0
 set first_ns 5.3
 set edge_ns 0.2
@@ -365,9 +367,11 @@ if {[catch {
 dict set parameters track_offset_mv [expr {[dict get $track offset] * 1e3}]
 dict set parameters track_tau_ns [expr {[dict get $track tau] * 1e9}]
 dict set parameters track_tau2_ns_per_v2 [expr {[dict get $track tau2] * 1e9}]
+dict set parameters track_tau4_ns_per_v4 [expr {[dict get $track tau4] * 1e9}]
 dict set figures track_attenuation $attenuation
 dict set figures track_fit_rms_mv [expr {[dict get $track rms] * 1e3}]
-dict set figures third_harmonic_dbc [fits::third_harmonic_dbc [dict get $track tau2] $amplitude $frequency]
+dict set figures third_harmonic_dbc [fits::third_harmonic_dbc [dict get $track tau2] [dict get $track tau4] \
+                                         $amplitude $frequency]
 
 # PARAMETER FILE
 set comments [list \

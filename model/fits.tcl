@@ -9,7 +9,7 @@ namespace eval fits {
         units_a6 units_a5 units_a4 units_a3 units_a2 units_a1 units_a0
         units_b6 units_b5 units_b4 units_b3 units_b2 units_b1 units_b0
         units_dummy_a units_dummy_b
-        top_parasitic_ff track_offset_mv track_tau_ns track_tau2_ns_per_v2
+        top_parasitic_ff track_offset_mv track_tau_ns track_tau2_ns_per_v2 track_tau4_ns_per_v4
     }
     variable halves {a6 a5 a4 a3 a2 a1 a0 b6 b5 b4 b3 b2 b1 b0 dummy_a dummy_b}
 }
@@ -382,11 +382,11 @@ proc fits::integrating_copy {subckt} {
 
 # SAMPLING
 
-# Least squares of s - x = offset - (tau + tau2 x^2) dx/dt over the sampling instants.
+# Least squares of s - x = offset - (tau + tau2 x^2 + tau4 x^4) dx/dt over the sampling instants.
 proc fits::track {inputs slopes samples} {
     set count [llength $inputs]
-    if {[llength $slopes] != $count || [llength $samples] != $count || $count < 6} {
-        error "the track fit needs six or more samples, each with its input and slope"
+    if {[llength $slopes] != $count || [llength $samples] != $count || $count < 8} {
+        error "the track fit needs eight or more samples, each with its input and slope"
     }
     foreach input $inputs slope $slopes sample $samples {
         if {![finite $input] || ![finite $slope] || ![finite $sample]} {
@@ -394,15 +394,17 @@ proc fits::track {inputs slopes samples} {
         }
     }
 
-    # Columns scaled to unit rms, so that the normal equations stay well conditioned.
+    # Columns scaled to unit rms, so that the normal equations stay well conditioned even though
+    # the x^2 and x^4 columns are close to each other.
     set rows {}
     set targets {}
     foreach input $inputs slope $slopes sample $samples {
-        lappend rows [list 1.0 [expr {-$slope}] [expr {-($input**2) * $slope}]]
+        lappend rows [list 1.0 [expr {-$slope}] [expr {-($input**2) * $slope}] [expr {-($input**4) * $slope}]]
         lappend targets [expr {$sample - $input}]
     }
+    set size [llength [lindex $rows 0]]
     set scales {}
-    for {set column 0} {$column < 3} {incr column} {
+    for {set column 0} {$column < $size} {incr column} {
         set sum 0.0
         foreach row $rows {
             set sum [expr {$sum + [lindex $row $column]**2}]
@@ -412,34 +414,37 @@ proc fits::track {inputs slopes samples} {
         }
         lappend scales [expr {sqrt($sum / $count)}]
     }
-    set matrix [lrepeat 3 [lrepeat 4 0.0]]
+    set matrix [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
     foreach row $rows target $targets {
-        for {set i 0} {$i < 3} {incr i} {
+        for {set i 0} {$i < $size} {incr i} {
             set a [expr {[lindex $row $i] / [lindex $scales $i]}]
-            for {set j 0} {$j < 3} {incr j} {
+            for {set j 0} {$j < $size} {incr j} {
                 set b [expr {[lindex $row $j] / [lindex $scales $j]}]
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + $a * $b}]
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + $a * $b / $count}]
             }
-            lset matrix $i 3 [expr {[lindex $matrix $i 3] + $a * $target}]
+            lset matrix $i $size [expr {[lindex $matrix $i $size] + $a * $target / $count}]
         }
     }
     set solution [solve $matrix]
     set result [dict create]
-    foreach key {offset tau tau2} value $solution scale $scales {
+    foreach key {offset tau tau2 tau4} value $solution scale $scales {
         dict set result $key [expr {$value / $scale}]
     }
 
     set squares 0.0
     foreach row $rows target $targets {
-        set model [expr {[dict get $result offset] * [lindex $row 0] + [dict get $result tau] * [lindex $row 1]
-                         + [dict get $result tau2] * [lindex $row 2]}]
+        set model 0.0
+        foreach term $row key {offset tau tau2 tau4} {
+            set model [expr {$model + [dict get $result $key] * $term}]
+        }
         set squares [expr {$squares + ($target - $model)**2}]
     }
     dict set result rms [expr {sqrt($squares / $count)}]
     return $result
 }
 
-# Gaussian elimination with partial pivoting on an augmented matrix of unit-scaled columns.
+# Gaussian elimination with partial pivoting on an augmented matrix of unit-scaled columns,
+# whose diagonal starts at one.
 proc fits::solve {matrix} {
     set size [llength $matrix]
     for {set column 0} {$column < $size} {incr column} {
@@ -490,11 +495,12 @@ proc fits::attenuation {steps expected} {
     return [expr {$product / $squares}]
 }
 
-# Third harmonic of a sine of the given peak through the lag tau2 x^2 dx/dt, against the
-# fundamental: sin^2 cos holds cos(3wt)/4, so the ratio is tau2 A^2 w / 4.
-proc fits::third_harmonic_dbc {tau2 amplitude frequency} {
+# Third harmonic of a sine of the given peak through the lag (tau2 x^2 + tau4 x^4) dx/dt,
+# against the fundamental: sin^2 cos holds -cos(3wt)/4 and sin^4 cos holds -3 cos(3wt)/16, so
+# the ratio is (tau2 A^2 / 4 + 3 tau4 A^4 / 16) w.
+proc fits::third_harmonic_dbc {tau2 tau4 amplitude frequency} {
     variable pi
-    set ratio [expr {abs($tau2) * $amplitude**2 * 2 * $pi * $frequency / 4}]
+    set ratio [expr {abs($tau2 * $amplitude**2 / 4 + 3 * $tau4 * $amplitude**4 / 16) * 2 * $pi * $frequency}]
     return [expr {20 * log10(max($ratio, 1e-15))}]
 }
 

@@ -175,41 +175,115 @@ fails resistor_share_silent {fits::resistor_share 0 $plain_density 30e3 10e3 0}
 fails resistor_share_negative_series {fits::resistor_share $test_density $plain_density 30e3 10e3 -50}
 
 # TRACK FIT
-# Samples of a 1 V sine at 2 MHz through a known static error, lag and signal-dependent lag.
-set frequency 1.98828125e6
-set inputs {}
-set slopes {}
-set samples {}
-set reversed {}
-for {set k 0} {$k < 16} {incr k} {
-    set phase [expr {2 * $pi * $frequency * (55.5e-9 + 75e-9 * $k)}]
-    set input [expr {sin($phase)}]
-    set slope [expr {2 * $pi * $frequency * cos($phase)}]
-    lappend inputs $input
-    lappend slopes $slope
-    lappend samples [expr {$input - (0.45e-9 + 0.3e-9 * $input**2) * $slope + 1.2e-3}]
-    lappend reversed [expr {$input - (-0.2e-9 - 0.5e-9 * $input**2) * $slope - 0.7e-3}]
+# Samples of a sine at 2 MHz through a known static error, lag and signal-dependent lag.
+proc lag_samples {amplitude offset tau tau2 tau4 phases} {
+    set frequency 1.98828125e6
+    set inputs {}
+    set slopes {}
+    set samples {}
+    foreach phase $phases {
+        set input [expr {$amplitude * sin($phase)}]
+        set slope [expr {$amplitude * 2 * $::pi * $frequency * cos($phase)}]
+        lappend inputs $input
+        lappend slopes $slope
+        lappend samples [expr {$input - ($tau + $tau2 * $input**2 + $tau4 * $input**4) * $slope + $offset}]
+    }
+    return [list $inputs $slopes $samples]
 }
+set phases {}
+for {set k 0} {$k < 24} {incr k} {
+    lappend phases [expr {2 * $pi * 1.98828125e6 * (55.5e-9 + 75e-9 * $k)}]
+}
+lassign [lag_samples 1.0 1.2e-3 0.45e-9 0.3e-9 0.8e-9 $phases] inputs slopes samples
 set fit [fits::track $inputs $slopes $samples]
 near track_offset {dict get $fit offset} 1.2e-3 1e-6
 near track_tau {dict get $fit tau} 0.45e-9 1e-6
 near track_tau2 {dict get $fit tau2} 0.3e-9 1e-6
+near track_tau4 {dict get $fit tau4} 0.8e-9 1e-6
 near track_residual {expr {[dict get $fit rms] + 1.0}} 1.0 1e-9
-set fit [fits::track $inputs $slopes $reversed]
+
+# The slow_cold shape: a lag that peaks at zero input and falls off by x^2, then turns up by x^4.
+set fit [fits::track {*}[lag_samples 1.0 -0.7e-3 0.4e-9 -1.6e-9 1.45e-9 $phases]]
 near track_offset_negative {dict get $fit offset} -0.7e-3 1e-6
+near track_tau_peaked {dict get $fit tau} 0.4e-9 1e-6
+near track_tau2_negative {dict get $fit tau2} -1.6e-9 1e-6
+near track_tau4_positive {dict get $fit tau4} 1.45e-9 1e-6
+set fit [fits::track {*}[lag_samples 1.0 0.0 -0.2e-9 0.5e-9 -0.9e-9 $phases]]
 near track_tau_negative {dict get $fit tau} -0.2e-9 1e-6
-near track_tau2_negative {dict get $fit tau2} -0.5e-9 1e-6
+near track_tau4_negative {dict get $fit tau4} -0.9e-9 1e-6
+
+# A 0.25 V peak leaves x^4 below 4e-3 V^4, which the column scaling must absorb.
+set fit [fits::track {*}[lag_samples 0.25 0.1e-3 0.3e-9 2e-9 40e-9 $phases]]
+near track_small_tau2 {dict get $fit tau2} 2e-9 1e-6
+near track_small_tau4 {dict get $fit tau4} 40e-9 1e-6
+
+# Each input taken once rising and once falling. An error common to both samples of a pair that
+# sums to zero over the pairs lies off every column, so the fit is unchanged and the residual
+# is that error's rms.
+set phases {}
+for {set k 0} {$k < 8} {incr k} {
+    set phase [expr {$pi * (($k + 0.5) / 8 - 0.5)}]
+    lappend phases $phase [expr {$pi - $phase}]
+}
+lassign [lag_samples 1.0 0.5e-3 0.45e-9 0.3e-9 0.8e-9 $phases] inputs slopes samples
+set disturbed {}
+for {set k 0} {$k < [llength $samples]} {incr k} {
+    lappend disturbed [expr {[lindex $samples $k] + (($k / 2) % 2 ? -0.4e-3 : 0.4e-3)}]
+}
+set fit [fits::track $inputs $slopes $disturbed]
+near track_residual_known {dict get $fit rms} 0.4e-3 1e-6
+near track_residual_offset {dict get $fit offset} 0.5e-3 1e-6
+near track_residual_tau4 {dict get $fit tau4} 0.8e-9 1e-6
+
+# Inputs of only two magnitudes cannot tell the x^2 term from the x^4 one.
+set two_levels [lrepeat 4 0.3 -0.3 0.7 -0.7]
+set level_slopes [lrepeat 4 1e7 -1e7 5e6 -5e6]
+set level_samples {}
+foreach input $two_levels slope $level_slopes {
+    lappend level_samples [expr {$input - 0.4e-9 * $slope}]
+}
+fails track_two_levels {fits::track $two_levels $level_slopes $level_samples}
 fails track_one_phase {fits::track [lrepeat 8 0.5] [lrepeat 8 1e7] [lrepeat 8 0.49]}
-fails track_few {fits::track [lrange $inputs 0 4] [lrange $slopes 0 4] [lrange $samples 0 4]}
+fails track_few {fits::track [lrange $inputs 0 6] [lrange $slopes 0 6] [lrange $samples 0 6]}
 fails track_lengths {fits::track $inputs [lrange $slopes 1 end] $samples}
 fails track_garbled {fits::track $inputs $slopes [lreplace $samples 3 3 x]}
+fails track_nan {fits::track [lreplace $inputs 2 2 nan] $slopes $samples}
 
 # THIRD HARMONIC
 # 2 ns/V2 at 2 MHz and 1 V peak: 2e-9 * 2 pi 2e6 / 4 = 6.28e-3, or -44.0 dBc.
-near third_harmonic {fits::third_harmonic_dbc 2e-9 1.0 2e6} [expr {20 * log10(2e-9 * 2 * $pi * 2e6 / 4)}] 1e-9
-near third_harmonic_sign {fits::third_harmonic_dbc -2e-9 1.0 2e6} [expr {20 * log10(2e-9 * 2 * $pi * 2e6 / 4)}] 1e-9
-near third_harmonic_amplitude {expr {[fits::third_harmonic_dbc 2e-9 0.5 2e6] - [fits::third_harmonic_dbc 2e-9 1.0 2e6]}} \
+near third_harmonic {fits::third_harmonic_dbc 2e-9 0 1.0 2e6} [expr {20 * log10(2e-9 * 2 * $pi * 2e6 / 4)}] 1e-9
+near third_harmonic_sign {fits::third_harmonic_dbc -2e-9 0 1.0 2e6} [expr {20 * log10(2e-9 * 2 * $pi * 2e6 / 4)}] 1e-9
+near third_harmonic_amplitude {expr {[fits::third_harmonic_dbc 2e-9 0 0.5 2e6] - [fits::third_harmonic_dbc 2e-9 0 1.0 2e6]}} \
     [expr {40 * log10(0.5)}] 1e-9
+# 2 ns/V4 alone: 3 / 16 of 2e-9 * 2 pi 2e6, and the fourth power of the peak.
+near third_harmonic_tau4 {fits::third_harmonic_dbc 0 2e-9 1.0 2e6} [expr {20 * log10(3 * 2e-9 * 2 * $pi * 2e6 / 16)}] 1e-9
+near third_harmonic_tau4_amplitude {expr {[fits::third_harmonic_dbc 0 2e-9 0.5 2e6] - [fits::third_harmonic_dbc 0 2e-9 1.0 2e6]}} \
+    [expr {80 * log10(0.5)}] 1e-9
+# The two terms add at the same sign and cancel at tau4 = -4 tau2 / (3 A^2).
+near third_harmonic_sum {fits::third_harmonic_dbc 2e-9 2e-9 1.0 2e6} [expr {20 * log10(7 * 2e-9 * 2 * $pi * 2e6 / 16)}] 1e-9
+near third_harmonic_difference {fits::third_harmonic_dbc 2e-9 -2e-9 1.0 2e6} [expr {20 * log10(2e-9 * 2 * $pi * 2e6 / 16)}] 1e-9
+near third_harmonic_cancelled {fits::third_harmonic_dbc 3e-9 -4e-9 1.0 2e6} -300.0 1e-9
+
+# The same figure from a discrete Fourier sum of the lag's error over one period of the sine,
+# at the third harmonic and against the peak.
+proc harmonic_of_lag {tau tau2 tau4 amplitude frequency} {
+    set points 64
+    set cosine 0.0
+    set sine 0.0
+    for {set k 0} {$k < $points} {incr k} {
+        set phase [expr {2 * $::pi * $k / $points}]
+        set input [expr {$amplitude * sin($phase)}]
+        set slope [expr {$amplitude * 2 * $::pi * $frequency * cos($phase)}]
+        set error [expr {-($tau + $tau2 * $input**2 + $tau4 * $input**4) * $slope}]
+        set cosine [expr {$cosine + $error * cos(3 * $phase)}]
+        set sine [expr {$sine + $error * sin(3 * $phase)}]
+    }
+    return [expr {20 * log10(2 * hypot($cosine, $sine) / $points / $amplitude)}]
+}
+near third_harmonic_fourier {fits::third_harmonic_dbc -1.6e-9 1.45e-9 1.0 1.98828125e6} \
+    [harmonic_of_lag 0.4e-9 -1.6e-9 1.45e-9 1.0 1.98828125e6] 1e-9
+near third_harmonic_fourier_small {fits::third_harmonic_dbc 0.3e-9 0.8e-9 0.6 1.98828125e6} \
+    [harmonic_of_lag 0.45e-9 0.3e-9 0.8e-9 0.6 1.98828125e6] 1e-9
 
 # ATTENUATION
 near attenuation {fits::attenuation {0.44 -0.22 0.0011} {0.5 -0.25 0.00125}} 0.88 1e-9

@@ -217,6 +217,7 @@ proc sine_case {name params} {
     }
     set tau [parameter $params track_tau_ns]
     set tau2 [parameter $params track_tau2_ns_per_v2]
+    set tau4 [parameter $params track_tau4_ns_per_v4]
     set rows [read_trace $trace]
     set codes [read_codes $codes_path]
     set peak_slope [expr {3.14159265358979 * 127 * 0.004 / 256 * 2.0}]
@@ -226,7 +227,7 @@ proc sine_case {name params} {
     set wrong 0
     foreach row $rows code $codes {
         lassign $row time input slope stored exact exact_slope
-        set want [expr {$exact - ($tau + $tau2 * $exact * $exact) * $exact_slope}]
+        set want [expr {$exact - ($tau + $tau2 * $exact**2 + $tau4 * $exact**4) * $exact_slope}]
         set worst_input [expr {max($worst_input, abs($input - $exact))}]
         set worst_slope [expr {max($worst_slope, abs($slope - $exact_slope) / $peak_slope)}]
         set worst_stored [expr {max($worst_stored, abs($stored - $want))}]
@@ -242,6 +243,7 @@ proc sine_case {name params} {
 
 sine_case sine_ideal ideal.params
 sine_case sine_lag sine_lag.params
+sine_case sine_lag4 sine_lag4.params
 
 # DECISION TIME
 # Below 0.905 mV a decision lands after the next rising edge, so the latch keeps bit 0 of the
@@ -300,6 +302,7 @@ failing_case empty_value [with_params empty_value.params] "is not of the form na
 failing_case repeated_key [with_params repeated_key.params] "repeats the key 'unit_ff'"
 failing_case unknown_key [with_params unknown_key.params] "unknown key 'top_parasitic_pf'"
 failing_case missing_key [with_params missing_key.params] "lacks the key 'track_tau2_ns_per_v2'"
+failing_case missing_tau4 [with_params missing_tau4.params] "lacks the key 'track_tau4_ns_per_v4'"
 failing_case empty_file [with_params empty.params] "lacks the key 'offset_mv'"
 failing_case fractional_count [with_params fractional_count.params] "is not a whole count"
 failing_case zero_unit [with_params zero_unit.params] "unit_ff = 0 is out of range"
