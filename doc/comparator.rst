@@ -259,7 +259,9 @@ the decision testbench instead.
 Not yet done
 ------------
 
-- The noise estimate (.noise of a copy held in integration) is not run.
+- The noise is only the ``.noise`` estimate of the model's block run on a copy held in
+  integration (0.25 mV rms at typical, see the note on the real-number model). ngspice
+  has no periodic noise analysis, so no clocked noise figure exists.
 - The common-mode kick itself is unchanged. The converter tolerates it
   through matched DAC drivers, with at least 0.6 mV of margin on a 1.5 mV
   residue in the kickback design run.

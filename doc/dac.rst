@@ -292,8 +292,9 @@ with typical.inc and fast_hot.inc for the other corners.
 Not yet covered
 ---------------
 
-- The harmonic part of the input switch's track error, which the model needs, has not been
-  separated from the linear lag.
+- The harmonic part of the track error is taken from the model's track block run (third
+  harmonic -56.9 dBc at slow_cold, see the note on the real-number model), whose lag law
+  leaves 0.71 mV rms of the slow_cold error unexplained.
 - The DAC settling time constant has been simulated only for the 64-unit halves in the
   kickback testbench, not in a conversion.
 - The balance of pull-up and pull-down depends on the bottom-plate junctions, so it must be

@@ -111,8 +111,9 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
        previous DAC state included), at the test frequency.
      - Top switch budget in the DAC design note, and the model's track-error block run, a
        transient of both arrays, the top switch, the phase generator and VX at the test
-       frequency with changing previous DAC states. It puts the third harmonic at -55.9 dBc at
-       slow_cold, 0.1 dB above the budget, which stands in ``signoff/pending``.
+       frequency with changing previous DAC states. It puts the third harmonic at -56.9 dBc at
+       slow_cold, within the budget, and leaves 0.71 mV rms of the slow_cold error
+       unmodelled, which stands in ``signoff/pending``.
    * - S2
      - PD rising 1 ns after rise 8 with an input of code 131 forces Q low at once, while a PD that
        reaches the control through a synchroniser arrives after rise 0, so DOUT reads 128 and VALID
@@ -227,7 +228,7 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
        so the case stands in ``signoff/pending``.
      - Convert and ripple benches at every corner, with the loads in the array. The sampling
        run at the corner crossings (``make crossings``). The model's track-error block run,
-       which puts the third harmonic at -55.9 dBc at slow_cold.
+       which puts the third harmonic at -56.9 dBc at slow_cold.
    * - P3
      - The control's upper edge is the analog row's lower edge, so the top plates sit within
        8 um of its switching nets. 3.6 fF of coupling from a net that holds one level at the
@@ -292,3 +293,14 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - The bench checks every output against its reset value after each rising edge while PD
        or RST_N is held (note on the VALID pulse of zero width).
      - The control fault of ``signoff/caurel.toml``.
+   * - M3
+     - At slow_cold the input switches are weakest at mid-supply, so the lag peaks near zero
+       input (0.5 ns against 0.1 ns at 0.5 V). A lag law with a constant and a square term
+       left 1.1 mV rms of the track run unexplained and put the third harmonic at -55.9 dBc,
+       and the model's SNDR there was optimistic by that error.
+     - risks SNDR at slow_cold
+     - A fourth-order term and 24 samples in the track run. The residual is 0.71 mV rms
+       (0.09 LSB) and the third harmonic -56.9 dBc. The rest is sharper than the law can
+       follow and stands in ``signoff/pending``.
+     - The model bench at slow_cold (``track_fit_rms_mv``, ``third_harmonic_dbc``), and
+       ``fits-test`` cases of known constant, square and fourth-order lag of either sign.

@@ -22,3 +22,9 @@ most of the measured lag is linear, which only shifts the phase of the
 samples. The harmonic part must be taken from the track-error block run of the
 model before the switch is widened, because a wider switch adds gate charge
 and kick. The case stands in ``signoff/pending``.
+
+The model's track block run has since separated the harmonic part. On the
+whole sampling network at the test frequency it puts the third harmonic at
+-56.9 dBc at slow_cold, within the budget, and -71.0 dBc at typical (note on
+the real-number model, section Results). The switch is therefore kept, and
+the R_on C figure stays listed because it still reads above its number.
