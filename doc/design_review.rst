@@ -233,7 +233,7 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - The control's upper edge is the analog row's lower edge, so the top plates sit within
        8 um of its switching nets. 3.6 fF of coupling from a net that holds one level at the
        sampling instant and another during the decisions (CLK_LOGIC, TRACK, DRIVE, the DOWN
-       lines) is 1 LSB of offset on a 617 fF plate, and the cw_ loads to ground cannot show it.
+       lines) is 1 LSB of offset on a 617 fF plate, and the ``cw_`` loads to ground cannot show it.
      - minor
      - A 4 um grounded shield strip along the row's lower edge under the arrays and the
        comparator, and the DOWN and phase lines routed up in the channels beside the arrays,
@@ -304,3 +304,12 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
        follow and stands in ``signoff/pending``.
      - The model bench at slow_cold (``track_fit_rms_mv``, ``third_harmonic_dbc``), and
        ``fits-test`` cases of known constant, square and fourth-order lag of either sign.
+   * - P5
+     - The floorplan sized the control from a Yosys mapping (2259 um2 of cells). The routed
+       control has 2785 um2, and at 75 % utilisation it needs about 3710 um2 against the
+       3016 um2 of its 52 x 58 um block.
+     - minor
+     - Not mended yet. The control needs about 64 x 58 um when the macro is drawn. The case
+       stands in ``signoff/pending``.
+     - The flow bench (cell area in its report) and the macro floorplan note, section Routed
+       control.

@@ -44,7 +44,7 @@ at another during the decisions (CLK_LOGIC, TRACK, DRIVE, the DOWN lines) costs 
 offset. A 4 um grounded shield strip (substrate ties with Metal1 to Metal3 on VSS) is placed
 along y = 58 under the arrays and the comparator column, and the DOWN and phase lines run up
 to the cell strips in the channels at x = 78 to 92 and 168 to 182, never under an array or the
-top switch. The cw_ loads are capacitors to ground, so this coupling is not simulated until the
+top switch. The ``cw_`` loads are capacitors to ground, so this coupling is not simulated until the
 macro is drawn and extracted.
 
 Blocks
@@ -70,7 +70,7 @@ Routes and wire loads
 ---------------------
 
 Loads are 0.2 fF/um on Metal2 to Metal4, including the coupling to neighbours, and 0.1 fF/um
-for the TopMetal1 strips that join the top plates of an array. Each estimate is a cw_ capacitor
+for the TopMetal1 strips that join the top plates of an array. Each estimate is a ``cw_`` capacitor
 in spice/caurel.spice. The routes inside the drawn comparator are part of its extraction, so
 the estimates stop at its edge.
 
@@ -104,3 +104,12 @@ the lower edge of the decoupling, and drops to the two cell strips and the divid
 resistance is well below the 50 ohm of the bench's VREF source, so no wire load is added for it.
 The control's VDD and VSS are routed from the pins apart from the analog rails, so its supply
 current does not flow through them.
+
+Routed control
+--------------
+
+The stock flow of the control (see the note on the conversion control, section Place and
+route) ended with 2785 um2 of cells, 23 % above the Yosys mapping that sized the block here,
+because it adds 37 repair buffers and 9 clock buffers. At 75 % utilisation that needs about
+3710 um2, so the 52 x 58 um block is too small by about 12 um of width. The plan is not redrawn
+yet, and the case stands in ``signoff/pending``.

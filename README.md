@@ -26,7 +26,7 @@ The comparator is a StrongARM latch with no preamplifier. An NMOS input pair on 
 
 ## Results
 
-All figures below come from one sign-off run, `bash .ci/run` in a clean clone of commit 3bc2399 with the shared folder beside it, at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's. The comparator is drawn, and every bench simulates its capacitance-only extraction, while the other blocks are schematics with estimated wire loads. The Source column says which.
+The transistor, logic and flow figures below come from one sign-off run, `bash .ci/run` in a clean clone of commit 3a9338a with the shared folder beside it, at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The model figures come from `signoff sim signoff/caurel.toml model` at the three corners on the files of commit 5732724, which added a fourth-order term to the model's sampling lag. The limits are the specification's. The comparator is drawn, and every bench simulates its capacitance-only extraction, while the other blocks are schematics with estimated wire loads. The Source column says which.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -37,16 +37,22 @@ All figures below come from one sign-off run, `bash .ci/run` in a clean clone of
 | Decision time at the crossing ss, 1.08 V, 85 C (row of the project's own) | at most 2.5 ns | 1.72 ns | slow_cold at 85 C | extracted comparator, schematic clock buffer |
 | Drawn comparator alone: DRC, LVS, decision time at 1 mV | no error, match, at most 2.5 ns | no error, match, 1.54 ns (1.04 typical, 0.85 fast_hot) | slow_cold | extracted (`signoff/comparator.toml`) |
 | Code spread with 40 mVpp, 1.1 MHz ripple on VDD | at most 2 codes | 0 codes | every corner | schematic, comparator extracted |
+| SNDR near Nyquist, 2.0 Vppd | at least 46 dB (stretch 48 dB) | 48.70 dB (49.66 typical, 49.68 fast_hot) | slow_cold | model |
+| SNDR at a 7.5 mV comparator offset | | 46.98 dB (47.64 typical, 47.62 fast_hot) | slow_cold | model |
+| Model against transistors, eight DC inputs | at most 1 LSB | 0 LSB | every corner | model and schematic |
 | Analog and reference power at 4 MS/s | at most 0.4 mW | 0.0212 mW | typical | schematic, comparator extracted |
-| Logic power, routed control | at most 0.4 mW, and at most 0.4 mW with the analog power | not built | | flow |
-| SNDR near Nyquist, 2.0 Vppd | at least 46 dB (stretch 48 dB) | not built | | model |
-| Model against transistors, eight DC inputs | at most 1 LSB | not built | | model |
-| Control's self-checking bench and reset test | no failure, no unknown output | not built | | logic |
-| Control's slack and routing | no negative slack, no violation | not built | | flow |
+| Logic power, routed control | at most 0.4 mW | 0.1206 mW | typical | routed block |
+| Analog and logic power together | at most 0.4 mW | 0.1418 mW | typical | goal of the two rows above |
+| Control's self-checking bench | no failure | 0 failures in 571 checks | | logic (Verilator, around the model) |
+| Control's reset test | no unknown output | 0 | | logic (Icarus) |
+| Control's setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.329 and 0.125 ns | slow (setup), fast (hold) | routed block |
+| Control's detailed-route and antenna violations | none | 0 | | routed block |
 
-The drawn comparator is 13.95 x 21.85 um (307 um2). Its layout is in doc/comparator_layout.png, and the project's own script finds its farthest N+ area 6.4 um from a substrate tie (LU.b allows 20 um). Both planted faults of the drawn comparator are caught: a layout slip by LVS and an input-pair sizing slip, made in the schematic and the layout alike, by the decision row (3.71 ns at slow_cold).
+The sign-off verdicts of that run were SIGNOFF PASS for `signoff/caurel.toml` and for `signoff/comparator.toml`. All four planted faults are caught: a layout slip by the comparator's LVS, an input-pair sizing slip, made in the schematic and the layout alike, by the drawn comparator's decision row (3.71 ns at slow_cold), a slip in the DAC array script by the model's SNDR row (41.1 to 41.5 dB), and a slip in the control by the logic bench (55 failures).
 
-The sign-off verdicts are SIGNOFF PASS for `signoff/comparator.toml` and SIGNOFF OPEN for `signoff/caurel.toml`: every row that has its bench is met, and every part that is not built yet (the real-number model, the control's bench and flow, the datasheet and their planted faults) stands in `signoff/pending` with its reason.
+The drawn comparator is 13.95 x 21.85 um (307 um2). Its layout is in doc/comparator_layout.png, and the project's own script finds its farthest N+ area 6.4 um from a substrate tie (LU.b allows 20 um). The datasheet (doc/datasheet.rst) gives the pins, the power split, the wake-up time and the model's spectrum, SNDR against offset and transfer curve.
+
+`signoff/pending` lists what is still open, none of it a row of the specification: the DAC drivers' balance and a plate offset at the crossing ff, 1.08 V, 85 C, the input switch's R_on C figure and the model's residual track error at slow_cold, the routed control's area against the floorplan, and a fault in the kit's DRC deck.
 
 Design runs outside sign-off, each recorded in its design note in `doc/`:
 
@@ -60,6 +66,8 @@ Design runs outside sign-off, each recorded in its design note in `doc/`:
 | Ripple and convert on five fixed-seed mismatch samples | `make mismatch` | Corner crossings |
 | VX settling after power-up and PD exit | `make wakeup` | Sampling network and DAC, section Wake-up |
 | Layout picture of the drawn comparator | `make layout-picture` | Comparator layout |
+| The control's flow alone, into build/flow | `make flow` | Conversion control, section Place and route |
+| Datasheet plots from the model at typical | `make datasheet-plots` | Datasheet |
 
 ## Commands
 
@@ -67,17 +75,17 @@ The main job converts the eight DC inputs of the convert bench at the typical co
 
     make convert
 
-The tests build everything from source (netlists from xschem, the DAC array, the control's co-simulation library, the comparator's layout), run the project's own measurement tests (the worst-case picks of the benches and the LU.b and wide-metal figures, with their cases in `tests/cases/`), and then run `signoff run` on each configuration in `signoff/`:
+The tests build everything from source (netlists from xschem, the DAC array, the control's co-simulation library, the comparator's layout, the real-number model and the logic benches), run the project's own measurement tests with their cases in `tests/cases/` (the worst-case picks of the benches, the LU.b and wide-metal figures, the SNDR measurement, the model's fits and parameter file, the logic bench's counts and the flow's report readers), and then run `signoff run` on each configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what is missing, prints `signoff/pending` and calls `make test`.
+`.ci/run` installs what is missing (numpy and pytest from PyPI where python3 lacks them), prints `signoff/pending` and calls `make test`.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the team's machines. It runs the benches at the corners of the specification, with fixed-seed mismatch where matching matters, and holds every figure to its limit. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which is the one list of what is not met or not built yet.
 
-Other tools: ngspice 45 with XSPICE d_cosim, Verilator 5 (through ngspice's vlnggen), xschem 3.4, Magic 8.3 with the kit's device generators, KLayout's Python module (in `$PYTHON_EXE`, by default /opt/eda/bin/python3), Tcl 8.6, and the IHP SG13G2 kit under `PDK_ROOT`.
+Other tools: ngspice 45 with XSPICE d_cosim, Verilator 5 (through ngspice's vlnggen, and for the model and the logic bench), Icarus Verilog 13 (reset test, flow workload), xschem 3.4, Magic 8.3 with the kit's device generators, KLayout's Python module (in `$PYTHON_EXE`, by default /opt/eda/bin/python3), OpenROAD-flow-scripts under `FLOW_HOME` with Yosys, OpenROAD and OpenSTA, Tcl 8.6, Python 3 with numpy and pytest (matplotlib for the datasheet plots only), and the IHP SG13G2 kit under `PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -86,14 +94,16 @@ Other tools: ngspice 45 with XSPICE d_cosim, Verilator 5 (through ngspice's vlng
 | `xschem/` | leaf cells as xschem schematics |
 | `spice/` | the converter top (hand-written), the DAC array with the Tcl script that types it out, and the control's co-simulation subcircuit |
 | `rtl/` | the conversion control in SystemVerilog and its co-simulation top |
+| `model/` | the real-number model, its block runs and fits, the SNDR measurement and the datasheet plot script |
+| `flow/` | the control's stock OpenROAD flow script, its configuration, SDC and report readers |
 | `layout/` | the comparator's Magic layout script, its picture script and the LU.b and wide-metal measurement |
-| `benches/` | sign-off benches (plain ngspice decks), the script that picks their worst figures and, under `design/`, design runs outside CI |
+| `benches/` | sign-off benches (plain ngspice decks, the agreement and logic commands, the logic bench and reset test), the script that picks their worst figures and, under `design/`, design runs outside CI |
 | `signoff/` | the sign-off configurations (the converter of kind models, the drawn comparator of kind analog), the locked limits and the pending list |
 | `tests/` | the cases of the project's own measurements and the planted faults |
-| `doc/` | design notes, the design review and the notes on design failures |
+| `doc/` | the datasheet, design notes, the design review and the notes on design failures |
 
 ## CPU time
 
-In the sign-off run of commit 3bc2399 on 8 cores the whole `.ci/run` took 26.0 min of wall time and 129 min of CPU. The whole-converter benches took most of it: each convert run about 14.7 min and each ripple run about 18.2 min on one ngspice thread, 99 min for the three corners of both. The 30 offset samples took 26 min, the four decision runs 5 min, and the drawn comparator's configuration with its two faults about 1 min. On a machine with 2 cores the same run needs at least 65 min. The whole-converter benches are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
+In the sign-off run of commit 3a9338a on 8 cores the whole `.ci/run` took 25.6 min of wall time and 122 min of CPU. Each run is one ngspice thread, and with every core busy the runs took, in wall time: convert 10.5 to 12.4 min, ripple about 12 min, agreement (the convert deck again and the model's block runs) 9.3 to 11.1 min, the model bench about 3 min, the 30 offset samples 16 min in all, the four decision runs 5.4 min in all, the flow 1.6 min and the logic benches under a second. The DAC and control faults took 2.4 min, and the drawn comparator's configuration with its two faults about 0.5 min. Since that run the model's track block run fits 24 samples instead of 16, which adds about 45 s to each model and agreement run. On a machine with 2 cores the same run needs at least 65 min. The whole-converter benches and the agreement are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
 
 There is no feedback amplifier and no self-biased block in the macro, so no stability or start-up row applies.
