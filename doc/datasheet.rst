@@ -56,10 +56,11 @@ runs on the transistors at the same corner), schematic (transistor netlists with
 loads, the comparator extracted) or extracted (the drawn comparator's capacitance-only
 extraction). The limits are the specification's. The runs are:
 
-- sign-off: ``bash .ci/run`` in a clean clone of commit 3a9338a (figures of the transistor
-  benches, the logic bench and the flow),
-- model: ``signoff sim signoff/caurel.toml model --corner typical,slow_cold,fast_hot`` on the
-  files of commit 5732724, whose model is the one signed off.
+- sign-off: ``bash .ci/run`` in a clean clone of commit 54fc491, which gave every figure of
+  the table below,
+- model run: ``signoff sim signoff/caurel.toml model --corner typical,slow_cold,fast_hot`` on
+  the files of commit 5732724, whose model and block runs are those of the sign-off run and
+  gave the same figures to the last digit. The plots come from its typical run.
 
 .. list-table::
    :header-rows: 1
@@ -76,25 +77,25 @@ extraction). The limits are the specification's. The runs are:
      - 49.66 dB
      - 48.70 dB
      - 49.68 dB
-     - model, model run
+     - model, sign-off
    * - SFDR
      -
      - 66.1 dB
      - 56.5 dB
      - 67.6 dB
-     - model, model run
+     - model, sign-off
    * - ENOB
      -
      - 7.96
      - 7.80
      - 7.96
-     - model, model run
+     - model, sign-off
    * - SNDR at a 7.5 mV comparator offset
      -
      - 47.64 dB
      - 46.98 dB
      - 47.62 dB
-     - model, model run
+     - model, sign-off
    * - Largest code error of eight DC inputs
      - 1 LSB at typical, 2 LSB at every corner
      - 0 LSB
@@ -136,7 +137,7 @@ extraction). The limits are the specification's. The runs are:
      - 0.25 mV rms
      - 0.20 mV rms
      - 0.29 mV rms
-     - extracted, model run (block run)
+     - extracted, sign-off (model's block run)
    * - Analog and reference power, 4 MS/s
      - at most 0.4 mW with the logic
      - 21.2 uW
@@ -206,7 +207,7 @@ in the note on the sampling network and DAC.
 Curves
 ------
 
-The spectrum at typical, 1024 codes of a 2.0 Vppd tone at 1.988 MHz, from the model run above:
+The spectrum at typical, 1024 codes of a 2.0 Vppd tone at 1.988 MHz, from the model run:
 
 .. image:: spectrum_typical.png
    :width: 80%

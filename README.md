@@ -26,7 +26,7 @@ The comparator is a StrongARM latch with no preamplifier. An NMOS input pair on 
 
 ## Results
 
-The transistor, logic and flow figures below come from one sign-off run, `bash .ci/run` in a clean clone of commit 3a9338a with the shared folder beside it, at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The model figures come from `signoff sim signoff/caurel.toml model` at the three corners on the files of commit 5732724, which added a fourth-order term to the model's sampling lag. The limits are the specification's. The comparator is drawn, and every bench simulates its capacitance-only extraction, while the other blocks are schematics with estimated wire loads. The Source column says which.
+All figures below come from one sign-off run, `bash .ci/run` in a clean clone of commit 54fc491 with the shared folder beside it, at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's. The comparator is drawn, and every bench simulates its capacitance-only extraction, while the other blocks are schematics with estimated wire loads. The Source column says which.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -104,6 +104,6 @@ Other tools: ngspice 45 with XSPICE d_cosim, Verilator 5 (through ngspice's vlng
 
 ## CPU time
 
-In the sign-off run of commit 3a9338a on 8 cores the whole `.ci/run` took 25.6 min of wall time and 122 min of CPU. Each run is one ngspice thread, and with every core busy the runs took, in wall time: convert 10.5 to 12.4 min, ripple about 12 min, agreement (the convert deck again and the model's block runs) 9.3 to 11.1 min, the model bench about 3 min, the 30 offset samples 16 min in all, the four decision runs 5.4 min in all, the flow 1.6 min and the logic benches under a second. The DAC and control faults took 2.4 min, and the drawn comparator's configuration with its two faults about 0.5 min. Since that run the model's track block run fits 24 samples instead of 16, which adds about 45 s to each model and agreement run. On a machine with 2 cores the same run needs at least 65 min. The whole-converter benches and the agreement are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
+In the sign-off run of commit 54fc491 on 8 cores the whole `.ci/run` took 23.9 min of wall time and 126 min of CPU. Each run is one ngspice thread. In the run of commit 3a9338a, with every core busy, the runs took, in wall time: convert 10.5 to 12.4 min, ripple about 12 min, agreement (the convert deck again and the model's block runs) 9.3 to 11.1 min, the model bench about 3 min, the 30 offset samples 16 min in all, the four decision runs 5.4 min in all, the flow 1.6 min and the logic benches under a second. The faults of `signoff/caurel.toml` took 3.1 min in the run of 54fc491, and the drawn comparator's configuration with its two faults about 0.5 min. On a machine with 2 cores the same run needs at least 65 min. The whole-converter benches and the agreement are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
 
 There is no feedback amplifier and no self-biased block in the macro, so no stability or start-up row applies.
