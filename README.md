@@ -48,7 +48,7 @@ All figures below come from one sign-off run, `bash .ci/run` in a clean clone of
 | Control's setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.329 and 0.125 ns | slow (setup), fast (hold) | routed block |
 | Control's detailed-route and antenna violations | none | 0 | | routed block |
 
-The sign-off verdicts of that run were SIGNOFF PASS for `signoff/caurel.toml` and for `signoff/comparator.toml`. All four planted faults are caught: a layout slip by the comparator's LVS, an input-pair sizing slip, made in the schematic and the layout alike, by the drawn comparator's decision row (3.71 ns at slow_cold), a slip in the DAC array script by the model's SNDR row (41.1 to 41.5 dB), and a slip in the control by the logic bench (55 failures).
+The sign-off verdicts of that run were SIGNOFF PASS for `signoff/caurel.toml` and for `signoff/comparator.toml`. All four planted faults are caught: a layout slip by the comparator's LVS, an input-pair sizing slip, made in the schematic and the layout alike, by the drawn comparator's decision row (3.71 ns at slow_cold), a slip in the DAC array script by the model's SNDR row (40.99 to 41.37 dB), and a slip in the control by the logic bench (55 failures).
 
 The drawn comparator is 13.95 x 21.85 um (307 um2). Its layout is in doc/comparator_layout.png, and the project's own script finds its farthest N+ area 6.4 um from a substrate tie (LU.b allows 20 um). The datasheet (doc/datasheet.rst) gives the pins, the power split, the wake-up time and the model's spectrum, SNDR against offset and transfer curve.
 
