@@ -104,6 +104,6 @@ Other tools: ngspice 45 with XSPICE d_cosim, Verilator 5 (through ngspice's vlng
 
 ## CPU time
 
-In the sign-off run of commit 54fc491 on 8 cores the whole `.ci/run` took 23.9 min of wall time and 126 min of CPU. Each run is one ngspice thread. In the run of commit 3a9338a, with every core busy, the runs took, in wall time: convert 10.5 to 12.4 min, ripple about 12 min, agreement (the convert deck again and the model's block runs) 9.3 to 11.1 min, the model bench about 3 min, the 30 offset samples 16 min in all, the four decision runs 5.4 min in all, the flow 1.6 min and the logic benches under a second. The faults of `signoff/caurel.toml` took 3.1 min in the run of 54fc491, and the drawn comparator's configuration with its two faults about 0.5 min. On a machine with 2 cores the same run needs at least 65 min. The whole-converter benches and the agreement are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
+In the sign-off run of commit 54fc491 on 8 cores the whole `.ci/run` took 23.9 min of wall time and 126 min of CPU. A clean clone of commit e64b443 with nothing beside it took 24.0 min and 130 min of CPU, and gave SIGNOFF PASS on both configurations with the lock check not applicable. Each run is one ngspice thread. In the run of commit 3a9338a, with every core busy, the runs took, in wall time: convert 10.5 to 12.4 min, ripple about 12 min, agreement (the convert deck again and the model's block runs) 9.3 to 11.1 min, the model bench about 3 min, the 30 offset samples 16 min in all, the four decision runs 5.4 min in all, the flow 1.6 min and the logic benches under a second. The faults of `signoff/caurel.toml` took 3.1 min in the run of 54fc491, and the drawn comparator's configuration with its two faults about 0.5 min. On a machine with 2 cores the same run needs at least 65 min. The whole-converter benches and the agreement are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
 
 There is no feedback amplifier and no self-biased block in the macro, so no stability or start-up row applies.
