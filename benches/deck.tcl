@@ -1,14 +1,14 @@
+source [file join [file dirname [info script]] .. model fits.tcl]
+
 proc fail {message} {
     puts stderr "[file tail $::argv0]: $message"
     exit 1
 }
 
 proc read_file {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
+    if {[catch {fits::read_text $path} text]} {
+        fail $text
     }
-    set text [read $channel]
-    close $channel
     return $text
 }
 
@@ -93,21 +93,19 @@ proc run_command {what log args} {
     }
 }
 
-# One thread and the kit's compiled models, from a start-up file of the run's own.
+# One thread and the kit's compiled models, from a start-up file of the run's own. A model that
+# did not load is only a warning to ngspice, which then runs without the device.
 proc run_ngspice {folder deck} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set init "set num_threads=1\nset ng_nomodcheck\n"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        append init "osdi [file join $models $model.osdi]\n"
+    if {[catch {fits::kit_osdi $::env(PDK_ROOT)} osdi]} {
+        fail $osdi
     }
-    write_file [file join $folder .spiceinit] $init
+    fits::write_spiceinit $folder $osdi
     set log [file join $folder [file rootname $deck].log]
     set ::env(SPICE_USERINIT_DIR) $folder
     set status [catch {exec ngspice -b [file join $folder $deck] > $log 2>@1}]
-    # A model that did not load is only a warning to ngspice, which then runs without the device.
-    set errors [regexp -all -line -nocase {^\s*error|unknown model type} [read_file $log]]
-    if {$status || $errors} {
-        fail "ngspice failed on $deck (see $log)"
+    set faults [fits::log_faults $log]
+    if {$status || [llength $faults] > 0} {
+        fail "ngspice failed on $deck: [lindex $faults 0] (see $log)"
     }
     return $log
 }

@@ -32,13 +32,8 @@ foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $stdcells $array $
         fail "cannot read $path"
     }
 }
-set osdi {}
-foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-    set path [file join $kit libs.tech ngspice osdi $model.osdi]
-    if {![file readable $path]} {
-        fail "cannot read the kit's OSDI model $path"
-    }
-    lappend osdi $path
+if {[catch {fits::kit_osdi $env(PDK_ROOT)} osdi]} {
+    fail $osdi
 }
 if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $clock_ticks]} {
     fail "cannot read the clock tick of the CPU counters"
@@ -68,16 +63,11 @@ proc write_file {path text} {
     close $channel
 }
 
-# A run folder of its own with a start-up file, because ngspice outside signoff's deck runs
-# does not load the kit's OSDI models by itself and only warns about the unknown MOS models.
+# A run folder of its own with a start-up file of its own.
 proc block_folder {block} {
     set folder [file join $::env(SIGNOFF_DIR) $block]
     file mkdir $folder
-    set lines {"set num_threads=1" "set ng_nomodcheck" "set numdgt=10"}
-    foreach path $::osdi {
-        lappend lines "osdi $path"
-    }
-    write_file [file join $folder .spiceinit] "[join $lines \n]\n"
+    fits::write_spiceinit $folder $::osdi
     return $folder
 }
 

@@ -68,6 +68,31 @@ proc fits::subckt {text name} {
     return $found
 }
 
+# NGSPICE START-UP
+# Runs outside signoff's deck runs get no start-up file, and ngspice then only warns about the
+# kit's MOS models, whose device code is in these OSDI files.
+proc fits::kit_osdi {pdk_root} {
+    set paths {}
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        set path [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi $model.osdi]
+        if {![file readable $path]} {
+            error "cannot read the kit's OSDI model $path"
+        }
+        lappend paths $path
+    }
+    return $paths
+}
+
+proc fits::write_spiceinit {folder osdi} {
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set numdgt=10"}
+    foreach path $osdi {
+        lappend lines "osdi $path"
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+
 # NGSPICE LOGS
 
 # Lines that void a run even when ngspice exits 0.

@@ -342,6 +342,13 @@ fails log_missing_file {fits::read_values [file join $scratch absent.log]}
 same log_clean {fits::log_faults $log} {}
 same log_error {llength [fits::log_faults [scratch_file error.log "Circuit: x\nError: no such vector v(q)\n"]]} 1
 same log_timestep {llength [fits::log_faults [scratch_file step.log "doAnalyses: TRAN:  Timestep too small\n"]]} 1
+
+# START-UP FILE
+fails osdi_wrong_kit {fits::kit_osdi [file join $scratch nokit]}
+same osdi_models {llength [fits::kit_osdi $env(PDK_ROOT)]} 4
+file mkdir [file join $scratch init]
+fits::write_spiceinit [file join $scratch init] {/kit/a.osdi /kit/b.osdi}
+same spiceinit_lines {fits::read_text [file join $scratch init .spiceinit]} "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi /kit/a.osdi\nosdi /kit/b.osdi\n"
 same log_unknown_model {llength [fits::log_faults [scratch_file model.log "Unknown model type psp103va - ignored\n"]]} 1
 
 # NUMBERS
