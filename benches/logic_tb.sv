@@ -9,7 +9,7 @@ module logic_tb;
   localparam int          VALID_EDGE = 13;         // first VALID, counted in rising edges after release
   localparam int          VALID_LIMIT = 40;
   localparam int          CYCLE_LIMIT = 20000;
-  localparam int unsigned BENCH_SEED = 32'd20240611;
+  localparam int unsigned BENCH_SEED = 32'd12345;
 
   logic       CLK = 1'b0;
   logic       RST_N = 1'b0;

@@ -236,7 +236,7 @@ It prints each failed check and then ``failures = N`` and ``checks = M``. On
 The last check was added when the planted fault below (``PD`` through the
 synchroniser only) first passed the code 131 case: with zero delays the
 synchronised reset lands on the same edge as rise 0, and ``VALID`` pulsed
-for zero time. The fault now fails 55 of 578 checks.
+for zero time. The fault now fails 65 of 580 checks.
 
 Reset test
 ----------

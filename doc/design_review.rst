@@ -123,7 +123,7 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
        synchroniser.
      - The logic bench (PD at seeded times in every cycle with DECISION forced low, and this
        case), and the control fault, which takes PD through the synchroniser only and fails
-       55 of its 578 checks.
+       65 of its 580 checks.
    * - S3
      - The offset and decision rows are marked extracted, but the configuration is of kind models,
        which judges schematics. A drawn comparator 40 % slower than its schematic, or with an LVS

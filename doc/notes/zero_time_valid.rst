@@ -18,5 +18,5 @@ Fix
 ---
 
 The bench now also checks every output against its reset value after each
-rising edge while ``PD`` or ``RST_N`` is held. The fault fails 55 of 578
+rising edge while ``PD`` or ``RST_N`` is held. The fault fails 65 of 580
 checks, and the control itself passes all 571 of its checks.
