@@ -56,7 +56,7 @@ runs on the transistors at the same corner), schematic (transistor netlists with
 loads, the comparator extracted) or extracted (the drawn comparator's capacitance-only
 extraction). The limits are the specification's. The runs are:
 
-- sign-off: ``bash .ci/run`` in a clean clone of commit 54fc491, which gave every figure of
+- sign-off: ``bash .ci/run`` in a clean clone of commit b99e36c, which gave every figure of
   the table below,
 - model run: ``signoff sim signoff/caurel.toml model --corner typical,slow_cold,fast_hot`` on
   the files of commit 5732724, whose model and block runs are those of the sign-off run and

@@ -186,7 +186,7 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
      - The DAC fault must be large by construction (dropping the 1-unit halves gives about
        40 dB), with the faulted SNDR recorded at each corner first.
      - The DAC fault of ``signoff/caurel.toml`` (the weight loop stops before the 1-unit
-       halves), caught by the SNDR row at 40.99 to 41.37 dB in the sign-off run of 54fc491.
+       halves), caught by the SNDR row at 40.99 to 41.37 dB in the sign-off runs of 54fc491 and b99e36c.
    * - D4
      - The worst-picks of the benches (convert's error of eight codes, the decision bench's worse
        polarity, the ripple bench's code spread) had no tests, so a pick that kept the last value

@@ -26,7 +26,7 @@ The comparator is a StrongARM latch with no preamplifier. An NMOS input pair on 
 
 ## Results
 
-All figures below come from one sign-off run, `bash .ci/run` in a clean clone of commit 54fc491 with the shared folder beside it, at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's. The comparator is drawn, and every bench simulates its capacitance-only extraction, while the other blocks are schematics with estimated wire loads. The Source column says which.
+All figures below come from one sign-off run, `bash .ci/run` in a clean clone of commit b99e36c with the shared folder beside it, at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's. The comparator is drawn, and every bench simulates its capacitance-only extraction, while the other blocks are schematics with estimated wire loads. The Source column says which.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ All figures below come from one sign-off run, `bash .ci/run` in a clean clone of
 | Control's setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.329 and 0.125 ns | slow (setup), fast (hold) | routed block |
 | Control's detailed-route and antenna violations | none | 0 | | routed block |
 
-The sign-off verdicts of that run were SIGNOFF PASS for `signoff/caurel.toml` and for `signoff/comparator.toml`. All four planted faults are caught: a layout slip by the comparator's LVS, an input-pair sizing slip, made in the schematic and the layout alike, by the drawn comparator's decision row (3.71 ns at slow_cold), a slip in the DAC array script by the model's SNDR row (40.99 to 41.37 dB), and a slip in the control by the logic bench (55 failures).
+The sign-off verdicts of that run were SIGNOFF PASS for `signoff/caurel.toml` and for `signoff/comparator.toml`. All four planted faults are caught: a layout slip by the comparator's LVS, an input-pair sizing slip, made in the schematic and the layout alike, by the drawn comparator's decision row (3.71 ns at slow_cold), a slip in the DAC array script by the model's SNDR row (40.99 to 41.37 dB), and a slip in the control by the logic bench (65 failures).
 
 The drawn comparator is 13.95 x 21.85 um (307 um2). Its layout is in doc/comparator_layout.png, and the project's own script finds its farthest N+ area 6.4 um from a substrate tie (LU.b allows 20 um). The datasheet (doc/datasheet.rst) gives the pins, the power split, the wake-up time and the model's spectrum, SNDR against offset and transfer curve.
 
@@ -104,6 +104,6 @@ Other tools: ngspice 45 with XSPICE d_cosim, Verilator 5 (through ngspice's vlng
 
 ## CPU time
 
-In the sign-off run of commit 54fc491 on 8 cores the whole `.ci/run` took 23.9 min of wall time and 126 min of CPU. A clean clone of commit e64b443 with nothing beside it took 24.0 min and 130 min of CPU, and gave SIGNOFF PASS on both configurations with the lock check not applicable. Each run is one ngspice thread. In the run of commit 3a9338a, with every core busy, the runs took, in wall time: convert 10.5 to 12.4 min, ripple about 12 min, agreement (the convert deck again and the model's block runs) 9.3 to 11.1 min, the model bench about 3 min, the 30 offset samples 16 min in all, the four decision runs 5.4 min in all, the flow 1.6 min and the logic benches under a second. The faults of `signoff/caurel.toml` took 3.1 min in the run of 54fc491, and the drawn comparator's configuration with its two faults about 0.5 min. On a machine with 2 cores the same run needs at least 65 min. The whole-converter benches and the agreement are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
+In the sign-off run of commit b99e36c on 8 cores the whole `.ci/run` took 25.1 min of wall time and 132 min of CPU (23.9 min and 126 min for commit 54fc491, with the same figures). A clean clone of commit e64b443 with nothing beside it took 24.0 min and 130 min of CPU, and gave SIGNOFF PASS on both configurations with the lock check not applicable. Each run is one ngspice thread. In the run of commit 3a9338a, with every core busy, the runs took, in wall time: convert 10.5 to 12.4 min, ripple about 12 min, agreement (the convert deck again and the model's block runs) 9.3 to 11.1 min, the model bench about 3 min, the 30 offset samples 16 min in all, the four decision runs 5.4 min in all, the flow 1.6 min and the logic benches under a second. The faults of `signoff/caurel.toml` took 2.9 min in the run of b99e36c, and the drawn comparator's configuration with its two faults about 0.5 min. On a machine with 2 cores the same run needs at least 66 min. The whole-converter benches and the agreement are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
 
 There is no feedback amplifier and no self-biased block in the macro, so no stability or start-up row applies.
