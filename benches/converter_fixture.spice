@@ -25,10 +25,12 @@ rinn vinn_source vinn 50
 xadc vdd 0 vref vinp vinn clk rst_n pd dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid caurel
 
 * OUTPUT LOADS
-* The chip's logic takes DOUT and VALID into registers.
-xload7 dq7 dqn7 clk dout7 rst_n vdd 0 sg13g2_dfrbp_1
-xload0 dq0 dqn0 clk dout0 rst_n vdd 0 sg13g2_dfrbp_1
-xloadv dqv dqnv clk valid rst_n vdd 0 sg13g2_dfrbp_1
+* The chip's logic takes DOUT and VALID into registers. Their supply branch has a current probe,
+* so that benches can leave their current out of the macro's.
+vloads vdd loads_vdd 0
+xload7 dq7 dqn7 clk dout7 rst_n loads_vdd 0 sg13g2_dfrbp_1
+xload0 dq0 dqn0 clk dout0 rst_n loads_vdd 0 sg13g2_dfrbp_1
+xloadv dqv dqnv clk valid rst_n loads_vdd 0 sg13g2_dfrbp_1
 cw_dout6 dout6 0 5f
 cw_dout5 dout5 0 5f
 cw_dout4 dout4 0 5f
