@@ -73,8 +73,18 @@ switch-sweep: | build/design
 sampling: netlists dac-array | build/design
 	$(call design_run,sampling,$(DESIGN_CORNERS),$(FIGURE_LINES))
 
+# The drivers' balance is run at the locked corners, at ff 1.08 V 85 C and at both skews, each at
+# the supply that widens it, KICKBACK_CORES runs at a time.
+KICKBACK_CORNERS := typical slow_cold fast_hot fast_hot_low_vdd sf_low_vdd_cold sf_low_vdd_hot fs_high_vdd_cold fs_high_vdd_hot
+KICKBACK_CORES ?= 4
 kickback: netlists dac-array | build/design
-	$(call design_run,kickback,$(DESIGN_CORNERS),'^(zero|full|mid|settling|charge|kickback)')
+	@status=0; for corner in $(KICKBACK_CORNERS); do echo $$corner; done | \
+	  xargs -P $(KICKBACK_CORES) -n 1 sh -c 'SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/$$0.inc \
+	    benches/design/kickback.sp > build/design/kickback.$$0.log 2>&1 || { echo "kickback $$0: failed"; exit 1; }' || status=1; \
+	for corner in $(KICKBACK_CORNERS); do \
+	  grep -E '^(zero|full|mid|settling|charge|kickback)' build/design/kickback.$$corner.log | sed "s/^/$$corner: /"; \
+	  grep -q '^charge ' build/design/kickback.$$corner.log || status=1; \
+	done; exit $$status
 
 build/design:
 	mkdir -p $@

@@ -35,7 +35,8 @@ vinn vinn_source 0 pwl(0 {cm-d0}
 + {tstep+5*tconv} {cm-d5} {tstep+5*tconv+tedge} {cm-d6}
 + {tstep+6*tconv} {cm-d6} {tstep+6*tconv+tedge} {cm-d7})
 
-.tran 0.2n 2300n
+* The run stops 10 ns after the last code is read.
+.tran 0.2n 2190n
 .save v(vdd) v(vref_source) v(vinp_source) v(vinn_source) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref) i(v.xadc.vlogic) i(vloads)
 + v(xadc.cmp_clk) v(xadc.topp) v(xadc.topn) v(xadc.track) v(xadc.track_b) v(xadc.drive) v(xadc.drive_b)
 

@@ -15,7 +15,8 @@ rvdd vdd_source vdd 1
 vinp vinp_source 0 {cm+lsb/4}
 vinn vinn_source 0 {cm-lsb/4}
 
-.tran 0.2n 3250n
+* The run stops 10 ns after the last code is read.
+.tran 0.2n 3190n
 .save v(vdd_source) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 
 .control

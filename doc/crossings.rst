@@ -192,8 +192,9 @@ conversion after reset) and all eight codes right at fast_hot::
 
 They took 810 and 1032 s of CPU. An error of 1 LSB is within the
 specification's 2 LSB at every corner, but the driver budget is missed, so
-the case stays open in the note on the DAC drivers at a fast process and
-low supply.
+the case stayed open in the note on the DAC drivers at a fast process and
+low supply. Both failures of this crossing have since been worked on (section Ends of the
+range).
 
 Mismatch of the whole converter
 -------------------------------
@@ -272,16 +273,35 @@ extraction renumbers the comparator's devices, so a seed need not give a
 device the draw that it had on the schematic. We have not checked that this is
 the whole cause.
 
+Ends of the range
+-----------------
+
+The figures above are those of commit 9ad1184. The DAC drivers, the input switch and the top
+switch have since been changed for the ends of the range (notes on DAC driver gates at the
+reference level, on the input switch width with the larger drivers and on top-plate leakage at
+the ends of the range). Each change was run at the locked corners, at the crossings that bear
+on it and at the kit's skewed corners sf at 1.08 V and fs at 1.32 V, each at -40 C and 85 C
+(``benches/design/sf_low_vdd_cold.inc`` and the three others, passives typical).
+
+- Kickback (``make kickback``): at most 0.73 mV of plate error at the end patterns and no wrong
+  decision in 24 at each of typical, slow_cold, fast_hot, fast_hot_low_vdd and the four skewed
+  corners. The tables are in the description of the sampling network and DAC, section Driver
+  kickback.
+- Sampling (``make sampling`` and the slow_cold_trough corner file): the input track lag is
+  0.381 ns at slow_cold and 0.435 ns at slow_cold_trough, within 0.5 ns.
+- Plate offset (``make plate-offset``): PLATE_OFFSET_SUMMARY
+- Convert at fast_hot_low_vdd (``signoff sim benches/design/design.toml convert --corner
+  fast_hot_low_vdd``): all eight codes exact, where code 2 had read as 3.
+
+Ripple on a code transition
+---------------------------
+
+RIPPLE_TRANSITION_SECTION
+
 Open
 ----
 
-- fast_hot_low_vdd fails the kickback testbench (1.86 mV against 1 mV, four
-  wrong decisions of 24) and costs code 2 one LSB in the convert bench. The
-  drivers must be balanced for a fast process at 1.08 V.
-- The static plate offset of about 2.7 mV at the end-of-range patterns at
-  fast_hot_low_vdd is not explained.
-- The input track error reads as 0.52 ns at slow_cold and 0.58 ns at
-  slow_cold_trough against the 0.5 ns R_on C budget since the bottom-plate
-  wire loads. Its harmonic part must be separated, or the switch widened.
+- At ff, 1.08 V, 85 C and sf, 1.08 V, 85 C the top-plate leakage still misses its 0.3 mV
+  budget (PLATE_OFFSET_MISS). A lower VX meets it in a scratch copy and waits for its review.
 - One sample of five still reaches the typical row's 1 LSB with no margin,
   as comparator offset alone would in about one sample in seven.

@@ -194,6 +194,44 @@ Total                                   141.8       at most 400 (specification)
 The analog figure excludes the control's supply branch, whose current in the convert bench is
 that of the co-simulation's output buffers and not of a synthesised control.
 
+Input range and over-range
+--------------------------
+
+The full scale is plus and minus VREF differential (2.0 Vppd) around a 0.6 V common mode, so
+each input swings from 0.1 to 1.1 V. Beyond full scale the code saturates at 0 or 255 and the
+next conversion is not disturbed: inputs 10 % beyond each end (VINP at 1.15 V and VINN at
+0.05 V, and the reverse) give codes 255 and 0, and a mid-scale input converted right after
+them is within 1 LSB (recovery bench, schematic, ``make recovery`` at typical, slow_cold and
+fast_hot). At
+slow_cold that input is 70 mV above VDD. The inputs must stay within the supply-order rule
+below.
+
+Power-down
+----------
+
+With PD asserted and CLK running, the analog blocks draw 2.5 uA at typical, 2.2 uA at slow_cold
+and 3.3 uA at fast_hot (recovery bench, schematic, ``make recovery``, limit 5 uA). Of this,
+about 1 uA is the VX divider on VREF, which stays on so that the top plates remain at VX, and
+about 1.5 uA is the clock buffer, which keeps clocking the control. The S-R latch is held reset
+(DECISION low), and the first code after PD is released is within 1 LSB.
+
+Supply order
+------------
+
+The pull-up PMOS of the DAC drivers and their gate buffers sit in wells on VREF, but the input
+switches' PMOS and the phase generator sit in wells on VDD. With VDD's source held at 0 V:
+
+- VREF alone at 1.0 V drives 1.1 mA (typical) to 2.3 mA (fast_hot) through the pull-ups and
+  the input switches into inputs held at 0 V, and 6 to 27 uA into the VDD rail.
+- VREF with a full-scale input (VINP at 1.1 V, VINN at 0.1 V) drives 4.1 mA (typical) to
+  5.8 mA (fast_hot) into the VDD rail.
+- With the rail unpowered (1 Mohm to ground and 100 pF), they lift it to 0.35 V (typical) and
+  0.45 V (fast_hot).
+
+VREF and VINP, VINN must therefore never rise more than 0.3 V above VDD, in power-up as in
+power-down. The figures come from the supply-order design run (``make supply-order``) on the
+schematic at typical and fast_hot.
+
 Wake-up
 -------
 

@@ -6,8 +6,13 @@ requirements and the plan. They worked concrete cases by hand with the kit's num
 only faults they could show. A second review of the plan added cases S1 to S3. Every fix below is
 in the plan or in the design, and each row names the test or run that covers it. Cases P1 to P4
 come from a review of the macro floorplan by a reviewer who saw only the requirements, the
-plan and the floorplan note. Where that test
-does not exist yet, the row says so and the part stands in ``signoff/pending``.
+plan and the floorplan note. Cases A1 to A14 come from a review of the built converter, made by
+reading its netlists, benches, model and datasheet, and C1 to C5 from a review of the plan's
+later steps by a reviewer who saw only the requirements and the changed plan. The rows below
+hold those that the work on the ends of the range covers. The others wait for the steps that
+the plan gives them (the drawn DAC, the calibration mode, the lean control and the drawn macro)
+and stand in ``signoff/pending``. Where a test does not exist yet, the row says so and the part
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -251,18 +256,18 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
        common-mode kick becomes a 1.86 mV difference (budget 1 mV), and 4 of 24 decisions at a
        1.5 mV residue come out wrong.
      - risks codes at a crossing
-     - Not mended yet. The convert bench at that crossing reads code 2 as 3, within the
-       specification's 2 LSB at every corner. The drivers must be balanced for a fast process
-       at low supply. The case stands in ``signoff/pending``.
-     - Kickback run at the corner crossings (``make crossings``), convert bench at ff, 1.08 V,
-       85 C (``signoff sim benches/design/design.toml convert --corner fast_hot_low_vdd``).
+     - Mended. Every driver gate now swings from ground to VREF (a two-inverter buffer on VREF
+       on each DOWN line and on DRIVE, the inverter of dac_cell_ground on VREF) and the pull-up
+       wells sit on VREF, so VDD sets neither rail (note on DAC driver gates at the reference
+       level). The convert bench at that crossing reads all eight codes exactly.
+     - Kickback run at eight corners and skews (row C4), convert bench at ff, 1.08 V, 85 C
+       (``signoff sim benches/design/design.toml convert --corner fast_hot_low_vdd``).
    * - X2
      - At the same crossing the end-of-range patterns leave 2.4 to 3.0 mV of static plate
        offset before any decision, against 0.1 to 0.3 mV elsewhere.
-     - minor, not explained
-     - Not found yet. The across switch's PMOS, barely off at 1.08 V with a plate near 1.04 V,
-       is the likely leak. The case stands in ``signoff/pending``.
-     - Kickback run at the corner crossings.
+     - minor
+     - Found and partly mended (rows A1 and C3). The top switch's PMOS leak off the high plate.
+     - Plate offset design run (``make plate-offset``).
    * - D5
      - The measurements written with the model and the flow pick a largest, fit or read a
        report: the agreement's largest code difference, the SNDR, the regeneration time
@@ -312,3 +317,140 @@ does not exist yet, the row says so and the part stands in ``signoff/pending``.
        stands in ``signoff/pending``.
      - The flow bench (cell area in its report) and the macro floorplan note, section Routed
        control.
+   * - A1, C3
+     - At code 0 or 255 one top plate starts the conversion near 1.04 V beside PMOS top switches
+       whose gates and wells sit at VDD. At ff, 1.08 V, 85 C their subthreshold current moves
+       2.4 to 3.0 mV onto the plate difference before the first DAC step. The budget is 0.3 mV
+       for the end-pattern plate offset less the mid-scale one, read before the last decision,
+       at every corner and crossing.
+     - risks codes near the ends at a crossing
+     - The across and VX PMOS take L = 0.25 um, which leaks a quarter as much per unit of
+       slow_cold conductance, and the across switch has odd finger counts. The figure fell from
+       2.73 to 0.78 mV at ff, 1.08 V, 85 C and from 1.05 to 0.34 mV at sf, 1.08 V, 85 C, and is
+       0.13 mV or less at the ten other corners. Five recorded attempts (note on top-plate
+       leakage at the ends of the range) leave those two above the budget. A scratch copy with
+       VX at 0.65 VREF meets it everywhere, which moves the comparator's common mode and needs
+       its own review. The case stands in ``signoff/pending``.
+     - Plate offset design run at twelve corners (``make plate-offset``).
+   * - A2, C4
+     - Near the ends one array holds the comparator's kick on NMOS pull-downs with gates at VDD
+       and the other on PMOS pull-ups driven from VREF, so supply and process skew turn the
+       kick into a difference: 1.86 mV and 4 wrong decisions of 24 at ff, 1.08 V, 85 C, up to
+       2.6 mV and 6 of 16 wrong at fs, 1.32 V, -40 C.
+     - risks codes at crossings and skews
+     - Driver gates from VREF on both rails (row X1), pull-up wells on VREF, drivers three times
+       wider (0.12 um of NMOS a unit) and the PMOS ratio of 2.8 set between fast_hot and fs at
+       1.32 V, -40 C, the worse skew. The kickback testbench reads at most 0.73 mV at the end
+       patterns and no wrong decision at eight corners (typical, slow_cold, fast_hot, ff 1.08 V
+       85 C, sf 1.08 V at -40 and 85 C, fs 1.32 V at -40 and 85 C). The part that does not scale
+       with width (about 0.78 mV at fs, 1.32 V, -40 C) is not explained.
+     - Kickback design run at the eight corners (``make kickback``), recorded in the note on
+       DAC driver gates at the reference level.
+   * - A3
+     - The ripple row's input sits at a code centre, 3.5 mV at the plate from either
+       transition, in a netlist without mismatch, so the row can hardly fail, and nothing
+       shows supply ripple near the ends of the range.
+     - risks supply ripple, hidden
+     - A design run outside CI: the ripple bench with its input 0.05 LSB above the lower edge of
+       code 252 and of code 129, on five fixed-seed mismatch samples and the nominal netlist, at
+       fast_hot_low_vdd and slow_cold.
+     - ``make ripple-transition``, recorded in the note on corner crossings, section Ripple on
+       a code transition.
+   * - A4
+     - VREF up before VDD, or VDD dropping with the reference up, forward-biases p+ on VREF in
+       wells tied to VDD and back-powers the logic rail.
+     - risks the chip's power-up
+     - The pull-up PMOS of the drivers now have their wells on VREF. The supply-order run
+       reads what remains (the input switches and the inputs), and the datasheet states the
+       rule that VREF and the inputs stay at most 0.3 V above VDD.
+     - Supply-order design run (``make supply-order``), recorded in the datasheet, section
+       Supply order.
+   * - A5
+     - The model's DAC weights are unit counts and its top parasitic an estimate, so a routing
+       effect of the drawn array would not reach the SNDR.
+     - risks SNDR once drawn
+     - Planned with the drawn DAC: the block run measures each half's charge on the
+       extracted array. Stands in ``signoff/pending``.
+     - Not built yet.
+   * - A6
+     - The control takes 120.6 uW of the macro's 141.8 uW.
+     - minor, figure of merit
+     - Planned with the lean control (at most 40 uW). Stands in ``signoff/pending``.
+     - Not built yet.
+   * - A7, A8
+     - An integrator cannot size the reference buffer or the input driver from the datasheet,
+       and the datasheet gave PD and reset latencies and figures that the RTL and the runs do
+       not bear out.
+     - minor, documentation
+     - The datasheet now gives the supply-order rule, the input range with over-range
+       behaviour and the power-down current. The rest is planned with the drawn macro and
+       stands in ``signoff/pending``.
+     - Datasheet sections from the recovery and supply-order runs.
+   * - A9
+     - The model has no kT/C term and leaves 0.71 mV rms of the slow_cold track error
+       unexplained.
+     - minor, SNDR about 0.1 dB optimistic at slow_cold
+     - Not mended yet. Planned with the SNDR on transistors. Stands in ``signoff/pending``.
+     - The model bench at slow_cold (``track_fit_rms_mv``).
+   * - A10
+     - No bench drove the input beyond full scale, where one top plate rises above VDD at
+       1.08 V.
+     - risks codes after over-range
+     - Project rows from the recovery testbench: an input 10 % beyond each end gives 255 and
+       0, and the mid-scale conversion after both is within 1 LSB. The plate offset run reads
+       11.5 mV of leakage for an input 20 % beyond the range at ff, 1.08 V, 85 C, against a
+       residue of about 180 mV, so the code still saturates.
+     - ``recovery`` bench, rows ``overrange_high``, ``overrange_low`` and
+       ``overrange_recovery``.
+   * - A11
+     - No row read the comparator's common mode, and a copy with VX a tenth higher passed
+       every locked row.
+     - risks decision time, offset
+     - Project rows on the lowest and highest common mode at every decision edge of the
+       convert bench, within 0.5 to 0.7 V.
+     - ``convert`` bench, rows ``comparator_cm_low`` and ``comparator_cm_high``.
+   * - A12
+     - No run showed that the drivers move only after the input switches have opened.
+     - risks codes
+     - A project row on the smallest time from the input switches off to the first driver on,
+       at least 50 ps, over the eight sampling instants of the convert bench.
+     - ``convert`` bench, row ``switch_driver_order``.
+   * - A13
+     - The switch across the top plates had no run that needed it, and it is the main leakage
+       path of A1.
+     - minor
+     - Kept. Without it the sampling run's top-plate track error at slow_cold is 26.4 mV
+       (2.10 ns) against 2.26 mV (0.18 ns) with it. Widening the VX switches to the same time
+       constant needs 3.3 times the gate area on TOP and TOP_B and gains about 0.1 mV of
+       leakage. The plan's mismatch run of the convert bench with and without it was not made,
+       because its DC inputs cannot show a tracking figure.
+     - Sampling design run on a copy without the switch, recorded in the description of the
+       sampling network and DAC, section The across switch.
+   * - A14
+     - Only LVS checked the S-R latch's power-down reset, and the power-down current was in no
+       row.
+     - minor, PD is specified
+     - Project rows from the recovery testbench: DECISION low at the end of PD after a
+       conversion that left it high, the analog current with PD asserted and CLK running at
+       most 5 uA, and the first code after release within 1 LSB.
+     - ``recovery`` bench, rows ``power_down_latch_reset``, ``power_down_current`` and
+       ``power_down_recovery``.
+   * - C1, C2
+     - Calibration through SAMPLE alone would close the input switches with the top plates,
+       and a calibration right after reset would run before VX has settled.
+     - risks calibration
+     - Planned with the calibration mode. Stands in ``signoff/pending``.
+     - Not built yet.
+   * - C5
+     - Drawn leaves lose their wire loads, and one drawn array serves both sides, so no bench
+       would hold coupling between blocks.
+     - risks codes once drawn
+     - Planned: the estimates of the routes between blocks stay until the macro is drawn.
+       Stands in ``signoff/pending``.
+     - Not built yet.
+   * - E1
+     - The fixture's output-load flip-flops sat on the bench's VDD branch, so the convert
+       bench's analog power counted about 2.3 uW of the chip's logic.
+     - minor, conservative
+     - The loads have their own current probe, and the convert bench leaves it out.
+     - ``convert`` bench, ``power_mw``.

@@ -123,24 +123,56 @@ The slow_cold conductance per unit of gate charge peaks between 0.3 and 0.35 um 
 against 2.2 at 0.13 um). We took 0.35 um, where the conductance is within 3 % of its peak and
 changes little with length, and keeps 49.8 uS/um at the ripple trough.
 
-The width scales with the half: Wn = 0.11 um and Wp = 0.22 um per unit capacitor, never below
-0.15 um. A 64-unit half therefore has Wn = 7.04 um and Wp = 14.08 um in four fingers.
+The width scales with the half: Wn = 0.16 um and Wp = 0.32 um per unit capacitor, never below
+0.15 um. A 64-unit half therefore has Wn = 10.24 um and Wp = 20.48 um in four fingers. From the
+sweep rows at 0.35 um its smallest conductance is 596 uS at slow_cold (510 uS at 1.06 V) and
+1.89 mS at typical.
+
+The budget is held to the input track lag of the sampling run, which includes the 25 fF strap
+and the junctions of the switch and the drivers on each bottom plate. That run reads the
+differential track error of the 64-unit halves for a 1 V peak input at 2 MHz, and the lag is
+that amplitude over 2 pi f times 1 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, 64-unit half
      - slow_cold
+     - slow_cold_trough (1.06 V)
      - typical
      - budget
-   * - G_min
-     - 410 uS (351 uS at 1.06 V)
-     - 1.30 mS
+   * - Input track lag
+     - 0.381 ns
+     - 0.435 ns
+     - 0.098 ns
+     - 0.5 ns at slow_cold, 0.2 ns at typical
+   * - Input track error
+     - 4.79 mV
+     - 5.46 mV
+     - 1.23 mV
      -
-   * - R_on C, 152 fF (cap_wcs) plus 13 fF of junctions
-     - 0.40 ns (0.47 ns at 1.06 V)
-     - 0.12 ns
-     - 0.5 ns and 0.2 ns
+   * - Phase energy a conversion
+     - 1.05 pJ
+     - 1.02 pJ
+     - 1.34 pJ
+     -
 
-The figures of this table are computed from the sweep rows at 0.35 um. The settling and
-track error of the chosen switch in its cell are in the DAC design note.
+The phase energy is the charge that the phase generator draws from VDD times VDD, plus the
+DRIVE buffer's charge from VREF times VREF, over one sampling phase. It includes the gates of
+every input switch.
+
+The first width, 0.11 um a unit, was chosen from the sweep alone, with 0.40 ns of R_on C at
+slow_cold on the bare unit capacitance. The bottom-plate strap then took the lag to 0.52 ns at
+slow_cold and 0.58 ns at the ripple trough (note on the input track lag with the bottom-plate
+wire loads), and the larger drivers of the note on DAC driver gates at the reference level add
+junction capacitance on every bottom plate as well. With those drivers the trough read 0.607 ns
+at 0.11 um, 0.489 ns at 0.14 um and 0.412 ns at 0.17 um a unit. We took 0.16 um, which leaves
+about 0.07 ns of margin at the trough. Each step adds gate charge on TRACK and TRACK_B and
+junction capacitance on the bottom plate, which the lag figure already counts.
+
+The figures are from::
+
+    SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/slow_cold.inc benches/design/sampling.sp
+
+with slow_cold_trough.inc and typical.inc for the other columns. The scan over the width used
+a copy of the deck with the widths as parameters.

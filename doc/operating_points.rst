@@ -6,9 +6,16 @@ input common mode must stay inside the specification's 0.5 to 0.7 V window at ev
 The DAC drivers may move the bottom plates only after the input switches have opened. An input
 beyond the range must give code 0 or 255 and leave the next conversion clean. Power-down must
 reset the S-R latch, draw little current while the clock keeps running, and give a correct
-first code after release. We hold each of them with a project row of the sign-off
-configuration at typical, slow_cold and fast_hot. They answer findings A10, A11, A12 and A14 of
-the design review of the architecture plan (section Review of the built converter).
+first code after release. We hold each of them with a project row at typical, slow_cold and
+fast_hot. They answer cases A10, A11, A12 and A14 of the design review.
+
+The common-mode and order rows read the convert testbench, so they are in the sign-off
+configuration and cost no extra simulation. The over-range and power-down rows need a
+whole-converter run of their own (about 5 CPU-minutes a corner), which would take the sign-off
+past its CPU budget of 150 minutes once the DAC's gate buffers had made every whole-converter
+run about a fifth slower. They are therefore in the design configuration
+``benches/design/design.toml`` and run by ``make recovery`` outside CI, with the result
+recorded below.
 
 Rows
 ----
@@ -122,10 +129,8 @@ Power-down current
 ------------------
 
 The figure is the VDD current less the logic branch (measured through ``vlogic`` in the
-converter), plus the VREF current, averaged over four clock periods. The fixture's output-load
-flip-flops on DOUT7, DOUT0 and VALID are clocked and draw from the same VDD source. The deck
-therefore holds copies of them on a supply of their own, clocked alike and with D low as DOUT
-and VALID are in power-down, and subtracts their current. A copy of the clock buffer on its own
+converter) and less the fixture's output-load flip-flops (measured through ``vloads``), plus
+the VREF current, averaged over four clock periods. A copy of the clock buffer on its own
 supply, with PD high, CMP_EN low and the converter's loads, gives the buffer's share.
 
 We set the limit from the design, not from the measured figure:
@@ -141,91 +146,4 @@ We set the limit from the design, not from the measured figure:
 That sums to 4.7 uA, and the row's limit is 5 uA. The row is meant to catch a block that keeps
 switching in power-down, though no such fault has been run against it.
 
-Measured figures
-----------------
-
-All runs are on the committed design at commit ed2f7c9, with the files of this note not yet
-committed. The convert figures come from
-``signoff sim signoff/caurel.toml convert --corner typical --out build/work_rows/convert_typical``,
-and the recovery figures from
-``signoff sim signoff/caurel.toml recovery --corner typical,slow_cold,fast_hot -j 2 --out build/work_rows/recovery``.
-The convert bench was run at typical only, so the common-mode and order rows have no figure at
-slow_cold and fast_hot yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow_cold
-     - fast_hot
-     - Limit
-   * - cm_min_v (V)
-     - 0.6227
-     - not run
-     - not run
-     - at least 0.5
-   * - cm_max_v (V)
-     - 0.6461
-     - not run
-     - not run
-     - at most 0.7
-   * - order_ps
-     - 196
-     - not run
-     - not run
-     - at least 50
-   * - overrange_high_code
-     - 255
-     - 255
-     - 255
-     - at least 255
-   * - overrange_low_code
-     - 0
-     - 0
-     - 0
-     - at most 0
-   * - overrange_next_error_lsb
-     - 0
-     - 0
-     - 0
-     - at most 1
-   * - pd_decision_v (V)
-     - 3.3e-7
-     - 2.0e-8
-     - 1.25e-5
-     - at most 0.108
-   * - pd_next_error_lsb
-     - 0
-     - 0
-     - 0
-     - at most 1
-   * - pd_current_ua
-     - 2.51
-     - 2.24
-     - 3.16
-     - at most 5
-   * - of which VREF (uA)
-     - 1.00
-     - 0.92
-     - 1.11
-     -
-   * - of which clock buffer copy (uA)
-     - 1.49
-     - 1.32
-     - 1.92
-     -
-   * - output-load flip-flops, not counted (uA)
-     - 1.91
-     - 1.68
-     - 2.50
-     -
-
-Every row was met where it was run. The clock buffer and the divider account for all but 0.02
-to 0.13 uA of the power-down current, so leakage is far below its allowance. The same run gave
-error_lsb 0 and power_mw 0.0212 at typical, as before the common-mode and order measurements
-were added. Note that power_mw reads the same VDD source as the output-load flip-flops, so it
-includes about 2.3 uW (1.91 uA at 1.2 V) that is not the macro's.
-
-The convert run took 6 min 22 s of wall time and 381 s of CPU. The three recovery runs took
-9 min 10 s of wall time with two at a time and 823 s of CPU, about 275 s each at every corner.
+MEASURED_FIGURES

@@ -42,7 +42,7 @@ if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $c
 if {[catch {fits::read_text $env(SIGNOFF_NETLIST)} netlist]} {
     fail $netlist
 }
-foreach cell {comparator clock_buffer phase_generator dac_cell dac_cell_ground dac_unit top_switch vx_reference} {
+foreach cell {comparator clock_buffer phase_generator dac_cell dac_cell_ground dac_unit top_switch vx_reference dac_gate_buffer} {
     if {[catch {fits::subckt $netlist $cell} message]} {
         fail "$env(SIGNOFF_NETLIST): $message"
     }

@@ -6,12 +6,32 @@ xclock VDD VSS CLK CMP_EN PD CLK_LOGIC CMP_CLK clock_buffer
 * Current probe on the logic's supply branch, so benches can tell analog power from logic power.
 vlogic VDD VDD_LOGIC 0
 xcontrol VDD_LOGIC VSS CLK_LOGIC RST_N PD DECISION SAMPLE CMP_EN
-+ DOWN_P6 DOWN_P5 DOWN_P4 DOWN_P3 DOWN_P2 DOWN_P1 DOWN_P0
-+ DOWN_N6 DOWN_N5 DOWN_N4 DOWN_N3 DOWN_N2 DOWN_N1 DOWN_N0
++ DOWN_P6_LOGIC DOWN_P5_LOGIC DOWN_P4_LOGIC DOWN_P3_LOGIC DOWN_P2_LOGIC DOWN_P1_LOGIC DOWN_P0_LOGIC
++ DOWN_N6_LOGIC DOWN_N5_LOGIC DOWN_N4_LOGIC DOWN_N3_LOGIC DOWN_N2_LOGIC DOWN_N1_LOGIC DOWN_N0_LOGIC
 + DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID sar_control
 
 * SAMPLING PHASES
-xphase VDD VSS SAMPLE TOP TOP_B TRACK TRACK_B DRIVE DRIVE_B phase_generator
+xphase VDD VSS SAMPLE TOP TOP_B TRACK TRACK_B DRIVE_LOGIC DRIVE_B phase_generator
+
+* DAC GATE LEVEL
+* The driver gates swing from ground to VREF on both rails, so VDD sets neither the pull-up nor
+* the pull-down. Each buffer sits at its source (the control or the phase generator) and drives
+* the route to both cell strips, so the wire loads stay on its output.
+xgate_p6 VREF VSS DOWN_P6_LOGIC DOWN_P6 dac_gate_buffer strength=1
+xgate_p5 VREF VSS DOWN_P5_LOGIC DOWN_P5 dac_gate_buffer strength=1
+xgate_p4 VREF VSS DOWN_P4_LOGIC DOWN_P4 dac_gate_buffer strength=1
+xgate_p3 VREF VSS DOWN_P3_LOGIC DOWN_P3 dac_gate_buffer strength=1
+xgate_p2 VREF VSS DOWN_P2_LOGIC DOWN_P2 dac_gate_buffer strength=1
+xgate_p1 VREF VSS DOWN_P1_LOGIC DOWN_P1 dac_gate_buffer strength=1
+xgate_p0 VREF VSS DOWN_P0_LOGIC DOWN_P0 dac_gate_buffer strength=1
+xgate_n6 VREF VSS DOWN_N6_LOGIC DOWN_N6 dac_gate_buffer strength=1
+xgate_n5 VREF VSS DOWN_N5_LOGIC DOWN_N5 dac_gate_buffer strength=1
+xgate_n4 VREF VSS DOWN_N4_LOGIC DOWN_N4 dac_gate_buffer strength=1
+xgate_n3 VREF VSS DOWN_N3_LOGIC DOWN_N3 dac_gate_buffer strength=1
+xgate_n2 VREF VSS DOWN_N2_LOGIC DOWN_N2 dac_gate_buffer strength=1
+xgate_n1 VREF VSS DOWN_N1_LOGIC DOWN_N1 dac_gate_buffer strength=1
+xgate_n0 VREF VSS DOWN_N0_LOGIC DOWN_N0 dac_gate_buffer strength=1
+xgate_drive VREF VSS DRIVE_LOGIC DRIVE dac_gate_buffer strength=4
 
 * REFERENCE
 xvx VREF VSS VX vx_reference

@@ -1,4 +1,4 @@
-.PHONY: crossings mismatch wakeup
+.PHONY: crossings mismatch wakeup ripple-transition supply-order plate-offset recovery
 
 # WHOLE-CONVERTER MISMATCH
 # Five fixed-seed samples of ripple and convert at typical, run side by side on three and two cores.
@@ -73,4 +73,55 @@ wakeup: all | build/design
 	  grep -E '^instant ' $$log | sed "s/^/wakeup $$corner: /"; \
 	  grep -E '^(power_up|pd_exit)_[a-z_]+ = ' $$log | sed "s/^/wakeup $$corner: /"; \
 	  grep -q '^pd_exit_cm_conversions = ' $$log || { echo "wakeup $$corner: no figures (see $$log)"; status=1; }; \
+	done; exit $$status
+
+# RIPPLE ON A CODE TRANSITION
+# The ripple bench with its input just above the lower edge of code 252 (near full scale) and of
+# code 129 (mid-scale), on five fixed-seed mismatch samples and the nominal run, at
+# fast_hot_low_vdd and slow_cold: 24 whole-converter runs.
+RIPPLE_TRANSITION := build/design/ripple_transition
+RIPPLE_CORES ?= 8
+
+ripple-transition: all | build/design
+	@status=0; TIMEFORMAT="ripple_transition: wall %R s, cpu %U s"; \
+	time signoff sim benches/design/design.toml ripple_transition --corner fast_hot_low_vdd,slow_cold \
+	  --samples 5 --at transition=252,129 -j $(RIPPLE_CORES) --out $(RIPPLE_TRANSITION) \
+	  > build/design/ripple_transition.log 2>&1 || status=1; \
+	grep -E '^ripple_transition ' build/design/ripple_transition.log; exit $$status
+
+# SUPPLY ORDER
+# VREF and a full-scale input up while VDD is held at 0 V or left unpowered.
+supply-order: netlists dac-array | build/design
+	$(call design_run,supply_order,typical fast_hot,'^[a-z_]+ rail_v = ')
+
+# PLATE OFFSET
+# End-of-range plate offset less the mid-scale one before the last decision, at the locked
+# corners, the crossings and the skewed corners, PLATE_CORES runs at a time.
+PLATE_CORNERS := typical slow_cold fast_hot $(CROSSINGS) sf_low_vdd_cold sf_low_vdd_hot fs_high_vdd_cold fs_high_vdd_hot
+PLATE_CORES ?= 6
+
+plate-offset: netlists dac-array | build/design
+	@status=0; TIMEFORMAT="plate_offset: wall %R s, cpu %U s"; \
+	time for corner in $(PLATE_CORNERS); do echo $$corner; done | \
+	  xargs -P $(PLATE_CORES) -n 1 sh -c 'SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/$$0.inc \
+	    benches/design/plate_offset.sp > build/design/plate_offset.$$0.log 2>&1 || { echo "plate_offset $$0: failed"; exit 1; }' || status=1; \
+	for corner in $(PLATE_CORNERS); do \
+	  grep -E '^(end_less_mid_mv|over_zero_less_mid_mv|over_full_less_mid_mv) = ' build/design/plate_offset.$$corner.log \
+	    | sed "s/^/$$corner: /" | tr '\n' ' '; echo; \
+	  grep -q '^end_less_mid_mv = ' build/design/plate_offset.$$corner.log || status=1; \
+	done; exit $$status
+
+# OVER-RANGE AND POWER-DOWN
+# The recovery bench and its rows at the three locked corners, through signoff.
+RECOVERY := build/design/recovery
+
+recovery: all | build/design
+	@status=0; TIMEFORMAT="recovery: wall %R s, cpu %U s"; \
+	time signoff sim benches/design/design.toml recovery --corner typical,slow_cold,fast_hot -j 3 \
+	  --out $(RECOVERY) > build/design/recovery.log 2>&1 || status=1; \
+	grep -E '^row ' build/design/recovery.log; \
+	for corner in typical slow_cold fast_hot; do \
+	  log=$(RECOVERY)/spec/recovery/$$corner/post.log; \
+	  grep -E '^[a-z_]+ = ' $$log 2>/dev/null | tr '\n' ' ' | sed "s/^/recovery $$corner: /"; echo; \
+	  grep -q '^pd_current_ua = [0-9]' $$log 2>/dev/null || status=1; \
 	done; exit $$status

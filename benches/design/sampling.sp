@@ -3,6 +3,7 @@
 .include build/netlist/dac_unit.spice
 .include build/netlist/dac_cell.spice
 .include build/netlist/dac_cell_ground.spice
+.include build/netlist/dac_gate_buffer.spice
 .include build/netlist/top_switch.spice
 .include build/netlist/phase_generator.spice
 .include build/netlist/vx_reference.spice
@@ -16,6 +17,9 @@
 .csparam half={vdd/2}
 .csparam lsb={2*vref/256}
 .csparam vdd={vdd}
+.csparam half_reference={vref/2}
+.csparam reference={vref}
+.csparam frequency={frequency}
 
 * SUPPLIES
 * The phase generator has its own supply so that its charge per conversion can be read.
@@ -39,12 +43,19 @@ rsample sample_source sample_in 50
 xsample_buffer sample sample_in vdd vss sg13g2_buf_4
 vss vss 0 0
 vdown_p down_p_source 0 {down_p*vdd}
-rdown_p down_p_source down_p 50
+rdown_p down_p_source down_p_logic 50
 vdown_n down_n_source 0 {down_n*vdd}
-rdown_n down_n_source down_n 50
+rdown_n down_n_source down_n_logic 50
+
+* DAC GATE LEVEL
+* The DRIVE buffer's supply current is read through vgate_meter and counted with the phases.
+xgate_p vref vss down_p_logic down_p dac_gate_buffer
+xgate_n vref vss down_n_logic down_n dac_gate_buffer
+vgate_meter vref vref_gate 0
+xgate_drive vref_gate vss drive_phase drive dac_gate_buffer strength=4
 
 * DUT
-xphase vdd_phase vss sample top top_b track track_b drive drive_b phase_generator
+xphase vdd_phase vss sample top top_b track track_b drive_phase drive_b phase_generator
 xtop vdd vss vx topp topn top top_b top_switch
 xvx vref vss vx vx_reference
 xside_p vdd vss vref vinp topp down_p vss vss vss vss vss vss
@@ -62,7 +73,7 @@ ctop_n topn vss 20f
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(vinp) v(vinn) v(topp) v(topn) v(vx) v(sample) v(top) v(top_b) v(track) v(track_b)
 + v(drive) v(drive_b) v(xside_p.bottom_a6) v(xside_n.bottom_a6) v(xside_p.bottom_b6)
-+ v(xside_n.bottom_b6) i(vsupply_phase)
++ v(xside_n.bottom_b6) i(vsupply_phase) i(vgate_meter)
 
 .control
 
@@ -108,12 +119,12 @@ end
 
 * PHASE TIMING AND VX
 * The last run (pattern 0, 0.7 V) gives the edges around the rise at 30 ns and the fall at 80 ns.
-meas tran drive_fall when v(drive)=$&half fall=1 td=20n
+meas tran drive_fall when v(drive)=$&half_reference fall=1 td=20n
 meas tran top_rise when v(top)=$&half rise=1 td=20n
 meas tran track_rise when v(track)=$&half rise=1 td=20n
 meas tran top_fall when v(top)=$&half fall=1 td=20n
 meas tran track_fall when v(track)=$&half fall=1 td=20n
-meas tran drive_rise when v(drive)=$&half rise=1 td=20n
+meas tran drive_rise when v(drive)=$&half_reference rise=1 td=20n
 meas tran top_b_fall when v(top_b)=$&half fall=1 td=20n
 meas tran top_b_rise when v(top_b)=$&half rise=1 td=20n
 meas tran track_b_fall when v(track_b)=$&half fall=1 td=20n
@@ -127,7 +138,8 @@ let gap_track_drive_ps = (drive_rise - track_fall) * 1e12
 let skew_top_ps = (top_b_rise - top_fall) * 1e12
 let skew_track_ps = (track_b_rise - track_fall) * 1e12
 let skew_drive_ps = (drive_b_fall - drive_rise) * 1e12
-print gap_drive_top_ps gap_drive_track_ps gap_top_track_ps gap_track_drive_ps
+let gap_drive_b_track_ps = (track_rise - drive_b_rise) * 1e12
+print gap_drive_top_ps gap_drive_track_ps gap_top_track_ps gap_track_drive_ps gap_drive_b_track_ps
 print skew_top_ps skew_track_ps skew_drive_ps
 meas tran vx_before find v(vx) at=29n
 meas tran vx_min min v(vx) from=29n to=80n
@@ -137,9 +149,11 @@ let vx_droop_mv = (vx_max - vx_min) * 1000
 print vx_before vx_sampled vx_droop_mv
 
 * GATE DRIVE
-* Charge from the phase generator's supply over one rise and one fall of SAMPLE.
+* Energy from the phase generator's supply and the DRIVE buffer's over one rise and one fall of
+* SAMPLE, which includes the input switches' gates.
 meas tran phase_charge integ i(vsupply_phase) from=25n to=100n
-let phase_energy_pj = -phase_charge * vdd * 1e12
+meas tran gate_charge integ i(vgate_meter) from=25n to=100n
+let phase_energy_pj = (-phase_charge * vdd + gate_charge * reference) * 1e12
 print phase_energy_pj
 
 * TOP-PLATE TRACK ERROR
@@ -160,6 +174,9 @@ meas tran input_error_max max input_error from=600n to=1.1u
 meas tran input_error_min min input_error from=600n to=1.1u
 let input_track_error_mv = (input_error_max - input_error_min) / 2 * 1000
 print top_track_error_mv input_track_error_mv
+let top_track_lag_ns = top_track_error_mv / (2 * pi * frequency) * 1e6
+let input_track_lag_ns = input_track_error_mv / (2 * pi * frequency) * 1e6
+print top_track_lag_ns input_track_lag_ns
 quit 0
 .endc
 .end

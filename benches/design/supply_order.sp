@@ -8,6 +8,7 @@
 .include build/netlist/vx_reference.spice
 .include build/netlist/comparator.spice
 .include build/netlist/clock_buffer.spice
+.include build/netlist/dac_gate_buffer.spice
 .include spice/dac_array.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -38,25 +39,44 @@ vlow low 0 0
 xsample_driver sample low vdd vss sg13g2_buf_4
 xcmp_en_driver cmp_en low vdd vss sg13g2_buf_4
 xpd_driver pd low vdd vss sg13g2_buf_4
-xdown_p6 down_p6 low vdd vss sg13g2_buf_4
-xdown_p5 down_p5 low vdd vss sg13g2_buf_4
-xdown_p4 down_p4 low vdd vss sg13g2_buf_4
-xdown_p3 down_p3 low vdd vss sg13g2_buf_4
-xdown_p2 down_p2 low vdd vss sg13g2_buf_4
-xdown_p1 down_p1 low vdd vss sg13g2_buf_4
-xdown_p0 down_p0 low vdd vss sg13g2_buf_4
-xdown_n6 down_n6 low vdd vss sg13g2_buf_4
-xdown_n5 down_n5 low vdd vss sg13g2_buf_4
-xdown_n4 down_n4 low vdd vss sg13g2_buf_4
-xdown_n3 down_n3 low vdd vss sg13g2_buf_4
-xdown_n2 down_n2 low vdd vss sg13g2_buf_4
-xdown_n1 down_n1 low vdd vss sg13g2_buf_4
-xdown_n0 down_n0 low vdd vss sg13g2_buf_4
+xdown_p6 down_p6_logic low vdd vss sg13g2_buf_4
+xdown_p5 down_p5_logic low vdd vss sg13g2_buf_4
+xdown_p4 down_p4_logic low vdd vss sg13g2_buf_4
+xdown_p3 down_p3_logic low vdd vss sg13g2_buf_4
+xdown_p2 down_p2_logic low vdd vss sg13g2_buf_4
+xdown_p1 down_p1_logic low vdd vss sg13g2_buf_4
+xdown_p0 down_p0_logic low vdd vss sg13g2_buf_4
+xdown_n6 down_n6_logic low vdd vss sg13g2_buf_4
+xdown_n5 down_n5_logic low vdd vss sg13g2_buf_4
+xdown_n4 down_n4_logic low vdd vss sg13g2_buf_4
+xdown_n3 down_n3_logic low vdd vss sg13g2_buf_4
+xdown_n2 down_n2_logic low vdd vss sg13g2_buf_4
+xdown_n1 down_n1_logic low vdd vss sg13g2_buf_4
+xdown_n0 down_n0_logic low vdd vss sg13g2_buf_4
 rclk clk 0 50
 
 * CONVERTER CORE
 xclock vdd vss clk cmp_en pd clk_out cmp_clk clock_buffer
-xphase vdd vss sample top top_b track track_b drive drive_b phase_generator
+xphase vdd vss sample top top_b track track_b drive_logic drive_b phase_generator
+
+* DAC GATE LEVEL
+* As in the converter, the driver gates swing from ground to VREF.
+xgate_p6 vref vss down_p6_logic down_p6 dac_gate_buffer strength=1
+xgate_p5 vref vss down_p5_logic down_p5 dac_gate_buffer strength=1
+xgate_p4 vref vss down_p4_logic down_p4 dac_gate_buffer strength=1
+xgate_p3 vref vss down_p3_logic down_p3 dac_gate_buffer strength=1
+xgate_p2 vref vss down_p2_logic down_p2 dac_gate_buffer strength=1
+xgate_p1 vref vss down_p1_logic down_p1 dac_gate_buffer strength=1
+xgate_p0 vref vss down_p0_logic down_p0 dac_gate_buffer strength=1
+xgate_n6 vref vss down_n6_logic down_n6 dac_gate_buffer strength=1
+xgate_n5 vref vss down_n5_logic down_n5 dac_gate_buffer strength=1
+xgate_n4 vref vss down_n4_logic down_n4 dac_gate_buffer strength=1
+xgate_n3 vref vss down_n3_logic down_n3 dac_gate_buffer strength=1
+xgate_n2 vref vss down_n2_logic down_n2 dac_gate_buffer strength=1
+xgate_n1 vref vss down_n1_logic down_n1 dac_gate_buffer strength=1
+xgate_n0 vref vss down_n0_logic down_n0 dac_gate_buffer strength=1
+xgate_drive vref vss drive_logic drive dac_gate_buffer strength=4
+
 xvx vref vss vx vx_reference
 xdacp vdd vss vref vinp topp
 + down_p6 down_p5 down_p4 down_p3 down_p2 down_p1 down_p0
@@ -71,7 +91,7 @@ xcomparator vdd vss cmp_clk pd topn topp decision decision_b comparator
 xflop flop_q flop_qn clk_out decision vdd vdd vss sg13g2_dfrbp_1
 
 .option method=gear reltol=1e-4 rshunt=1e12
-.save v(vdd) v(vref) v(vinp) i(vsupply) i(vreference) i(vinp) i(vinn)
+.save v(vdd) v(vref) i(vsupply) i(vreference) i(vinp) i(vinn)
 
 .control
 foreach case 1 2 3 4
@@ -108,15 +128,16 @@ foreach case 1 2 3 4
   meas tran reference_v avg v(vref) from=300n to=400n
   meas tran supply_current avg i(vsupply) from=300n to=400n
   meas tran reference_current avg i(vreference) from=300n to=400n
-  meas tran input_current avg i(vinp) from=300n to=400n
+  meas tran input_current_p avg i(vinp) from=300n to=400n
+  meas tran input_current_n avg i(vinn) from=300n to=400n
   if rail_v < -0.5
     echo supply_order: $name not measured
     quit 1
   end
   let into_rail_ua = supply_current*1e6
   let from_reference_ua = -reference_current*1e6
-  let from_input_ua = -input_current*1e6
-  echo $name rail_v = $&rail_v reference_v = $&reference_v into_rail_ua = $&into_rail_ua from_reference_ua = $&from_reference_ua from_input_ua = $&from_input_ua
+  let from_inputs_ua = -(input_current_p + input_current_n)*1e6
+  echo $name rail_v = $&rail_v reference_v = $&reference_v into_rail_ua = $&into_rail_ua from_reference_ua = $&from_reference_ua from_inputs_ua = $&from_inputs_ua
 end
 quit 0
 .endc

@@ -95,3 +95,13 @@ unchanged. The remaining error is below 1 mV at every corner, so a residue of 1.
 decides right with at least 0.6 mV to spare. The first direction in
 the comparator note (less common-mode charge from the pair before it decides) would widen
 that margin and is still open.
+
+Later change
+------------
+
+The ratio of 3.5 held only while the fast process came with 1.32 V. At ff, 1.08 V, 85 C and at
+fs, 1.32 V the pull-down and pull-up moved apart, because the pull-down took its gate drive from
+VDD and the pull-up from VREF. Every driver gate now swings to VREF, the widths are 0.12 um a
+unit with a ratio of 2.8, and the worst error at the end patterns is 0.73 mV over eight corners
+(note on DAC driver gates at the reference level). The sizes in the Fix section above are
+superseded.

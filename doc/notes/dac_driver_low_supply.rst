@@ -26,11 +26,17 @@ corners and at mid-scale. We suspect leakage of the PMOS of the switch across
 the top plates, whose gate is at VDD while the upper plate is near 1.04 V, but
 did not confirm it.
 
-Status
-------
+Fix
+---
 
-Open. The circuit was not changed. The drivers must be balanced for a fast
-process at 1.08 V as well, for example with pull-down gates driven from a
-level that tracks VREF, or with a ratio chosen at this crossing and checked
-again at typical, where the pull-up is the slower one. The runs are recorded
-in the note on corner crossings.
+Every driver gate now swings from ground to VREF and the pull-up wells sit on VREF, so VDD
+sets neither side (note on DAC driver gates at the reference level). At this crossing the
+64-unit half's fall and rise time constants are 0.092 and 0.065 ns, the same as at fast_hot,
+the worst error at the end-of-range patterns is 0.45 mV and no decision of 24 is wrong::
+
+    SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/fast_hot_low_vdd.inc benches/design/kickback.sp
+
+The static plate offset was unchanged by the new drivers alone (2.5 to 3.0 mV before the
+decisions, corrected by the testbench), so it does not come from them. With the top switch of
+the section on top-plate leakage in the design note on the sampling network and DAC it is at
+most 0.8 mV.

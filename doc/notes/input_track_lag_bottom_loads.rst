@@ -28,3 +28,8 @@ whole sampling network at the test frequency it puts the third harmonic at
 -56.9 dBc at slow_cold, within the budget, and -71.0 dBc at typical (note on
 the real-number model, section Results). The switch is therefore kept, and
 the R_on C figure stays listed because it still reads above its number.
+
+The switch has since been widened from 0.11 to 0.16 um of NMOS a unit (0.32 um of PMOS), once
+the DAC drivers had moved to gates at the reference level. The sampling run now reads
+0.381 ns at slow_cold and 0.435 ns at slow_cold with VDD at 1.06 V (note on the input switch
+width), so the R_on C figure is met.

@@ -37,24 +37,43 @@ rdown_n3 down_n3_source down_n3_in 50
 rdown_n2 down_n2_source down_n2_in 50
 rdown_n1 down_n1_source down_n1_in 50
 rdown_n0 down_n0_source down_n0_in 50
-xdown_p6 down_p6 down_p6_in vdd vss sg13g2_buf_4
-xdown_p5 down_p5 down_p5_in vdd vss sg13g2_buf_4
-xdown_p4 down_p4 down_p4_in vdd vss sg13g2_buf_4
-xdown_p3 down_p3 down_p3_in vdd vss sg13g2_buf_4
-xdown_p2 down_p2 down_p2_in vdd vss sg13g2_buf_4
-xdown_p1 down_p1 down_p1_in vdd vss sg13g2_buf_4
-xdown_p0 down_p0 down_p0_in vdd vss sg13g2_buf_4
-xdown_n6 down_n6 down_n6_in vdd vss sg13g2_buf_4
-xdown_n5 down_n5 down_n5_in vdd vss sg13g2_buf_4
-xdown_n4 down_n4 down_n4_in vdd vss sg13g2_buf_4
-xdown_n3 down_n3 down_n3_in vdd vss sg13g2_buf_4
-xdown_n2 down_n2 down_n2_in vdd vss sg13g2_buf_4
-xdown_n1 down_n1 down_n1_in vdd vss sg13g2_buf_4
-xdown_n0 down_n0 down_n0_in vdd vss sg13g2_buf_4
+xdown_p6 down_p6_logic down_p6_in vdd vss sg13g2_buf_4
+xdown_p5 down_p5_logic down_p5_in vdd vss sg13g2_buf_4
+xdown_p4 down_p4_logic down_p4_in vdd vss sg13g2_buf_4
+xdown_p3 down_p3_logic down_p3_in vdd vss sg13g2_buf_4
+xdown_p2 down_p2_logic down_p2_in vdd vss sg13g2_buf_4
+xdown_p1 down_p1_logic down_p1_in vdd vss sg13g2_buf_4
+xdown_p0 down_p0_logic down_p0_in vdd vss sg13g2_buf_4
+xdown_n6 down_n6_logic down_n6_in vdd vss sg13g2_buf_4
+xdown_n5 down_n5_logic down_n5_in vdd vss sg13g2_buf_4
+xdown_n4 down_n4_logic down_n4_in vdd vss sg13g2_buf_4
+xdown_n3 down_n3_logic down_n3_in vdd vss sg13g2_buf_4
+xdown_n2 down_n2_logic down_n2_in vdd vss sg13g2_buf_4
+xdown_n1 down_n1_logic down_n1_in vdd vss sg13g2_buf_4
+xdown_n0 down_n0_logic down_n0_in vdd vss sg13g2_buf_4
 
 * SAMPLING NETWORK
 * Connected as in the converter: the N side takes the DOWN lines the other way round, and INP is TOPN.
-xphase vdd vss sample top top_b track track_b drive drive_b phase_generator
+xphase vdd vss sample top top_b track track_b drive_logic drive_b phase_generator
+
+* DAC GATE LEVEL
+* As in the converter, the driver gates swing from ground to VREF.
+xgate_p6 vref vss down_p6_logic down_p6 dac_gate_buffer strength=1
+xgate_p5 vref vss down_p5_logic down_p5 dac_gate_buffer strength=1
+xgate_p4 vref vss down_p4_logic down_p4 dac_gate_buffer strength=1
+xgate_p3 vref vss down_p3_logic down_p3 dac_gate_buffer strength=1
+xgate_p2 vref vss down_p2_logic down_p2 dac_gate_buffer strength=1
+xgate_p1 vref vss down_p1_logic down_p1 dac_gate_buffer strength=1
+xgate_p0 vref vss down_p0_logic down_p0 dac_gate_buffer strength=1
+xgate_n6 vref vss down_n6_logic down_n6 dac_gate_buffer strength=1
+xgate_n5 vref vss down_n5_logic down_n5 dac_gate_buffer strength=1
+xgate_n4 vref vss down_n4_logic down_n4 dac_gate_buffer strength=1
+xgate_n3 vref vss down_n3_logic down_n3 dac_gate_buffer strength=1
+xgate_n2 vref vss down_n2_logic down_n2 dac_gate_buffer strength=1
+xgate_n1 vref vss down_n1_logic down_n1 dac_gate_buffer strength=1
+xgate_n0 vref vss down_n0_logic down_n0 dac_gate_buffer strength=1
+xgate_drive vref vss drive_logic drive dac_gate_buffer strength=4
+
 xvx vref vss vx vx_reference
 xdacp vdd vss vref vinp topp
 + down_p6 down_p5 down_p4 down_p3 down_p2 down_p1 down_p0

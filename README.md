@@ -8,8 +8,8 @@ The comparator is a StrongARM latch with no preamplifier. An NMOS input pair on 
 
 ```
                   TRACK, DRIVE                     TOP
-          +------------------------ phase_generator <---------- SAMPLE --------+
-          |                                 |                                  |
+          +-- dac_gate_buffer <----- phase_generator <---------- SAMPLE --------+
+          |   (DRIVE on VREF)               |                                  |
           v                                 v                                  |
  VINP --> P dac_array --TOPP--+------- top_switch <-- VX -- vx_reference <-- VREF
  VINN --> N dac_array --TOPN--+                                                |
@@ -19,7 +19,7 @@ The comparator is a StrongARM latch with no preamplifier. An NMOS input pair on 
           |              comparator ---- Q = DECISION ----> sar_control -------+--> DOUT[7:0]
           |                   ^                              |     ^              VALID
           |                   | CMP_CLK                      |     |
-          +------------ DOWN_P[6:0], DOWN_N[6:0] ------------+     |
+          +-- dac_gate_buffer <-- DOWN_P[6:0], DOWN_N[6:0] --+     |
                               |                                    |
  CLK --> clock_buffer --------+------------ CLK_LOGIC -------------+
 ```
