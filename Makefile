@@ -49,6 +49,7 @@ SMOKE := build/control_smoke
 control-smoke: build/cosim/sar_cosim.so
 	mkdir -p $(SMOKE)/spice
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $(SMOKE)/.spiceinit
+	echo "set sourcepath = ( . $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice )" >> $(SMOKE)/.spiceinit
 	for model in psp103 r3_cmc mosvar; do echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$model.osdi"; done >> $(SMOKE)/.spiceinit
 	sed 's|$$ROOT|$(CURDIR)|g' spice/sar_control.spice > $(SMOKE)/spice/sar_control.spice
 	sed 's|$$ROOT|$(CURDIR)/$(SMOKE)|g' benches/design/control_smoke.sp > $(SMOKE)/control_smoke.sp
@@ -62,29 +63,37 @@ FIGURE_LINES := '^[a-z_0-9]+ += '
 # $(call design_run,BENCH,CORNERS,LINES)
 define design_run
 	status=0; for corner in $(2); do \
-	  SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/$$corner.inc benches/design/$(1).sp \
+	  SPICE_USERINIT_DIR=build/design ngspice -b benches/design/$$corner.inc benches/design/$(1).sp \
 	    > build/design/$(1).$$corner.log 2>&1 || status=1; \
 	  grep -E $(3) build/design/$(1).$$corner.log | sed "s/^/$$corner: /"; done; exit $$status
 endef
 
-switch-sweep: | build/design
+switch-sweep: build/design/.spiceinit | build/design
 	$(call design_run,switch_sweep,slow_cold typical,$(FIGURE_LINES))
 
-sampling: netlists dac-array | build/design
+sampling: netlists dac-array build/design/.spiceinit | build/design
 	$(call design_run,sampling,$(DESIGN_CORNERS),$(FIGURE_LINES))
 
 # The drivers' balance is run at the locked corners, at ff 1.08 V 85 C and at both skews, each at
 # the supply that widens it, KICKBACK_CORES runs at a time.
 KICKBACK_CORNERS := typical slow_cold fast_hot fast_hot_low_vdd sf_low_vdd_cold sf_low_vdd_hot fs_high_vdd_cold fs_high_vdd_hot
 KICKBACK_CORES ?= 4
-kickback: netlists dac-array | build/design
+kickback: netlists dac-array build/design/.spiceinit | build/design
 	@status=0; for corner in $(KICKBACK_CORNERS); do echo $$corner; done | \
-	  xargs -P $(KICKBACK_CORES) -n 1 sh -c 'SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/$$0.inc \
+	  xargs -P $(KICKBACK_CORES) -n 1 sh -c 'SPICE_USERINIT_DIR=build/design ngspice -b benches/design/$$0.inc \
 	    benches/design/kickback.sp > build/design/kickback.$$0.log 2>&1 || { echo "kickback $$0: failed"; exit 1; }' || status=1; \
 	for corner in $(KICKBACK_CORNERS); do \
 	  grep -E '^(zero|full|mid|settling|charge|kickback)' build/design/kickback.$$corner.log | sed "s/^/$$corner: /"; \
 	  grep -q '^charge ' build/design/kickback.$$corner.log || status=1; \
 	done; exit $$status
+
+# The design runs' start-up file: one thread, the kit's compiled models, and a search path that
+# finds the kit's model and standard-cell files under PDK_ROOT, so the decks and corner files
+# name them without a folder.
+build/design/.spiceinit: | build/design
+	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
+	echo "set sourcepath = ( . $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice )" >> $@
+	for model in psp103 r3_cmc mosvar; do echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$model.osdi"; done >> $@
 
 build/design:
 	mkdir -p $@

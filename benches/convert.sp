@@ -123,7 +123,22 @@ while k < 8
   let drive_b_on_ps = (drive_b_on - window_start)*1e12
   echo track_off_$&k = $&track_off_ps track_b_off_$&k = $&track_b_off_ps
   echo drive_on_$&k = $&drive_on_ps drive_b_on_$&k = $&drive_b_on_ps
-  unlet window_end track_off track_b_off drive_on drive_b_on
+
+  * Tracking restarts at this VALID, so the drivers must let go of the bottom plates before the
+  * input switches close again: off once DRIVE is below 10 % of VDD and DRIVE_B above 90 %, and
+  * the switches on once TRACK is above 10 % of VDD or TRACK_B below 90 %.
+  let release_start = window_end - 1n
+  meas tran drive_off when v(xadc.drive)=$&drive_on_level fall=1 td=$&release_start
+  meas tran drive_b_off when v(xadc.drive_b)=$&track_b_off_level rise=1 td=$&release_start
+  meas tran track_on when v(xadc.track)=$&track_off_level rise=1 td=$&release_start
+  meas tran track_b_on when v(xadc.track_b)=$&track_b_off_level fall=1 td=$&release_start
+  let drive_off_ps = (drive_off - release_start)*1e12
+  let drive_b_off_ps = (drive_b_off - release_start)*1e12
+  let track_on_ps = (track_on - release_start)*1e12
+  let track_b_on_ps = (track_b_on - release_start)*1e12
+  echo drive_off_$&k = $&drive_off_ps drive_b_off_$&k = $&drive_b_off_ps
+  echo track_on_$&k = $&track_on_ps track_b_on_$&k = $&track_b_on_ps
+  unlet window_end track_off track_b_off drive_on drive_b_on drive_off drive_b_off track_on track_b_on
   let k = k + 1
 end
 .endc

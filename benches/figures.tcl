@@ -182,6 +182,38 @@ proc order_ps {values} {
     return $smallest
 }
 
+# Smallest time from the last driver turning off to the input switches turning on, at the eight
+# restarts of tracking that follow the counted VALIDs. The crossings are in ps from 1 ns before
+# each VALID, and the four of one restart must lie within 10 ns.
+proc release_ps {values} {
+    set smallest {}
+    for {set k 0} {$k < 8} {incr k} {
+        set crossings {}
+        foreach name {drive_off drive_b_off track_on track_b_on} {
+            set time [number $values ${name}_$k]
+            if {$time <= 0} {
+                reject "${name}_$k is not after the start of its window: $time ps"
+            }
+            dict set crossings $name $time
+        }
+        set times [dict values $crossings]
+        set spread [expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}]
+        if {$spread > 10000} {
+            reject "the phase crossings of restart $k lie $spread ps apart"
+        }
+        dict with crossings {
+            set release [expr {min($track_on, $track_b_on) - max($drive_off, $drive_b_off)}]
+        }
+        if {$smallest eq "" || $release < $smallest} {
+            set smallest $release
+        }
+    }
+    foreach name {drive_off drive_b_off track_on track_b_on} {
+        none_beyond $values $name 8
+    }
+    return $smallest
+}
+
 # RECOVERY BENCH
 # Four conversions: 10 % beyond the top and the bottom of the range, near mid-scale, and the
 # first after power-down. A fifth VALID would come from the conversion that PD cut.
@@ -265,7 +297,7 @@ proc pd_decision_v {values} {
 # Every figure of the bench is printed, one that cannot be worked out as failed with the reason on
 # stderr, and the script then exits 1.
 set figures {
-    convert {error_lsb cm_min_v cm_max_v order_ps}
+    convert {error_lsb cm_min_v cm_max_v order_ps release_ps}
     ripple code_spread
     decision delay_ns
     agreement difference_lsb

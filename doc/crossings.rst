@@ -293,11 +293,6 @@ on it and at the kit's skewed corners sf at 1.08 V and fs at 1.32 V, each at -40
 - Convert at fast_hot_low_vdd (``signoff sim benches/design/design.toml convert --corner
   fast_hot_low_vdd``): all eight codes exact, where code 2 had read as 3.
 
-Ripple on a code transition
----------------------------
-
-RIPPLE_TRANSITION_SECTION
-
 Open
 ----
 

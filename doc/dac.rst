@@ -313,7 +313,7 @@ end patterns of fast_hot_low_vdd, and by at most 0.35 mV elsewhere.
 
 Each corner is run from the project root with its corner file::
 
-    SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/CORNER.inc benches/design/kickback.sp
+    SPICE_USERINIT_DIR=build/design ngspice -b benches/design/CORNER.inc benches/design/kickback.sp
 
 It exits non-zero on a wrong decision or a failed measure. The table is from the committed
 deck and cells, with the top switch of the section on top-plate leakage. A corner takes 7.4 to
@@ -379,7 +379,7 @@ gates on DRIVE and DRIVE_B, which was not separated.
 
 The testbench is run from the project root, after the netlists and the array are made::
 
-    SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/slow_cold.inc benches/design/sampling.sp
+    SPICE_USERINIT_DIR=build/design ngspice -b benches/design/slow_cold.inc benches/design/sampling.sp
 
 with slow_cold_trough.inc and typical.inc for the other columns. fast_hot was not run with the
 present cells.
@@ -431,7 +431,7 @@ plate before the first, and then the differences. It fails if the common mode le
 
 Each corner was run from the project root with::
 
-    SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/CORNER.inc benches/design/plate_offset.sp
+    SPICE_USERINIT_DIR=build/design ngspice -b benches/design/CORNER.inc benches/design/plate_offset.sp
 
 The leaf netlists were those of commit ed2f7c9 with only the top switch changed. The column
 before is the previous top switch (every PMOS at L = 0.13 um, across PMOS 24 um with eight

@@ -228,8 +228,12 @@ switches' PMOS and the phase generator sit in wells on VDD. With VDD's source he
 - With the rail unpowered (1 Mohm to ground and 100 pF), they lift it to 0.35 V (typical) and
   0.45 V (fast_hot).
 
-VREF and VINP, VINN must therefore never rise more than 0.3 V above VDD, in power-up as in
-power-down. The figures come from the supply-order design run (``make supply-order``) on the
+With VDD up and VREF still at 0 V, the input switches track a full-scale input onto the bottom
+plates, whose pull-up drains then forward-bias into their wells on VREF: 1.1 mA (typical) to
+1.6 mA (fast_hot) flows from the inputs into the VREF pin, which rises to 57 to 78 mV.
+
+VREF and VINP, VINN must therefore never rise more than 0.3 V above VDD, and VINP, VINN never
+more than 0.3 V above VREF, in power-up as in power-down. The figures come from the supply-order design run (``make supply-order``) on the
 schematic at typical and fast_hot.
 
 Wake-up

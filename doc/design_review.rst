@@ -8,7 +8,10 @@ in the plan or in the design, and each row names the test or run that covers it.
 come from a review of the macro floorplan by a reviewer who saw only the requirements, the
 plan and the floorplan note. Cases A1 to A14 come from a review of the built converter, made by
 reading its netlists, benches, model and datasheet, and C1 to C5 from a review of the plan's
-later steps by a reviewer who saw only the requirements and the changed plan. The rows below
+later steps by a reviewer who saw only the requirements and the changed plan. Cases V1 to V6
+come from a review of the changed plan for the ends of the range (gate buffers on VREF, wider
+drivers and input switch, longer top-switch PMOS, the new rows) by a reviewer who saw only the
+requirements and that plan and worked by hand. The rows below
 hold those that the work on the ends of the range covers. The others wait for the steps that
 the plan gives them (the drawn DAC, the calibration mode, the lean control and the drawn macro)
 and stand in ``signoff/pending``. Where a test does not exist yet, the row says so and the part
@@ -351,11 +354,10 @@ stands in ``signoff/pending``.
        transition, in a netlist without mismatch, so the row can hardly fail, and nothing
        shows supply ripple near the ends of the range.
      - risks supply ripple, hidden
-     - A design run outside CI: the ripple bench with its input 0.05 LSB above the lower edge of
-       code 252 and of code 129, on five fixed-seed mismatch samples and the nominal netlist, at
-       fast_hot_low_vdd and slow_cold.
-     - ``make ripple-transition``, recorded in the note on corner crossings, section Ripple on
-       a code transition.
+     - Not built yet. Planned with the SNDR on transistors: the ripple bench with its input
+       on the code transition that a first run of each mismatch sample finds, near full scale
+       and at mid-scale, at fast_hot_low_vdd and slow_cold. Stands in ``signoff/pending``.
+     - Not built yet.
    * - A4
      - VREF up before VDD, or VDD dropping with the reference up, forward-biases p+ on VREF in
        wells tied to VDD and back-powers the logic rail.
@@ -454,3 +456,54 @@ stands in ``signoff/pending``.
      - minor, conservative
      - The loads have their own current probe, and the convert bench leaves it out.
      - ``convert`` bench, ``power_mw``.
+   * - V1
+     - By hand with minimum-length thresholds plus slow, cold and body shifts, the input switch
+       at ss, -40 C, 1.06 V sits in weak inversion for inputs of 0.40 to 0.63 V, with R_on C of
+       4 to 33 ns, an error that the model would not see.
+     - reported as risks SNDR
+     - None, because simulation does not bear it out. The switches have L = 0.35 um, where the
+       kit's thresholds are lower than at minimum length. The switch sweep gives at least
+       58 uS/um at slow_cold over 0.1 to 1.1 V, and the sampling run reads an input track lag
+       of 0.381 ns at slow_cold and 0.435 ns at 1.06 V. The model's track block run carries
+       that error into the SNDR.
+     - Switch sweep (``make switch-sweep``), sampling run, the model's track block run.
+   * - V2
+     - By hand, the top switch's differential time constant at slow_cold is 0.25 to 1.4 ns
+       against 0.2 ns.
+     - minor
+     - None, because simulation does not bear it out: the sampling run reads 0.18 ns at
+       slow_cold.
+     - Sampling run at slow_cold (``make sampling``).
+   * - V3
+     - DRIVE now passes a gate buffer that DRIVE_B does not. At the sampling edge DRIVE_B turns
+       a driver on first, so the order row measures the undelayed signal, while at the restart
+       of tracking the delayed DRIVE may keep the pull-downs on after the input switches close
+       and pull the inputs through them. No row read that edge.
+     - risks codes and input current
+     - A project row on the smallest time from the last driver off (DRIVE below 10 % of VDD and
+       DRIVE_B above 90 %) to the input switches on (TRACK above 10 % of VDD or TRACK_B below
+       90 %), at least 50 ps at every corner, over the eight restarts of tracking in the
+       convert bench.
+     - ``convert`` bench, row ``driver_switch_release``, and its picks in ``figure-cases``.
+   * - V4
+     - With VDD up, VREF still at 0 V and an input at 1.1 V, the tracking bottom plates
+       forward-bias the pull-up drains into their wells, which now sit on VREF, with a few mA,
+       a latch-up trigger that the supply-order rule against VDD allowed.
+     - minor, power-up only
+     - The supply-order run gains that case, and the datasheet rule now keeps the inputs at
+       most 0.3 V above VREF as well as above VDD.
+     - Supply-order design run (``make supply-order``), case ``reference_off``.
+   * - V5
+     - The 1-unit halves would have 0.12 um driver NMOS, below the 0.15 um minimum.
+     - minor
+     - None needed. The cells take the larger of 0.15 um and 0.12 um a unit, so the 1-unit
+       halves have 0.15 um NMOS and 0.42 um PMOS.
+     - Reading of the cell netlists.
+   * - V6
+     - The plate offset misses its budget at ff 1.08 V 85 C and sf 1.08 V 85 C, and the kick
+       error allowed at the same crossing could add to it against the 1.5 mV residue.
+     - minor
+     - The misses stand in ``signoff/pending`` with their figures. The convert bench at
+       ff, 1.08 V, 85 C, which holds both effects, reads every code exactly. A residue check
+       with the static offset left in place was not run.
+     - Plate offset design run, convert bench at ``fast_hot_low_vdd``.

@@ -113,8 +113,8 @@ the trough of the supply ripple.
 The table was made by the testbench benches/design/switch_sweep.sp, run from the project root
 once per corner::
 
-    SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/slow_cold.inc benches/design/switch_sweep.sp
-    SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/typical.inc benches/design/switch_sweep.sp
+    SPICE_USERINIT_DIR=build/design ngspice -b benches/design/slow_cold.inc benches/design/switch_sweep.sp
+    SPICE_USERINIT_DIR=build/design ngspice -b benches/design/typical.inc benches/design/switch_sweep.sp
 
 Choice
 ------
@@ -172,7 +172,7 @@ junction capacitance on the bottom plate, which the lag figure already counts.
 
 The figures are from::
 
-    SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/slow_cold.inc benches/design/sampling.sp
+    SPICE_USERINIT_DIR=build/design ngspice -b benches/design/slow_cold.inc benches/design/sampling.sp
 
 with slow_cold_trough.inc and typical.inc for the other columns. The scan over the width used
 a copy of the deck with the widths as parameters.

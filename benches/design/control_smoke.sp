@@ -1,8 +1,8 @@
 Conversion control smoke test: sar_control co-simulated with kit buffers, two known codes
 
 .param vdd=1.2
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
 .include $ROOT/spice/sar_control.spice
 .option method=gear reltol=1e-4
 .temp 27

@@ -1,4 +1,4 @@
-.PHONY: crossings mismatch wakeup ripple-transition supply-order plate-offset recovery
+.PHONY: crossings mismatch wakeup supply-order plate-offset recovery
 
 # WHOLE-CONVERTER MISMATCH
 # Five fixed-seed samples of ripple and convert at typical, run side by side on three and two cores.
@@ -26,10 +26,11 @@ mismatch: all
 	  done; done; exit $$status
 
 # CORNER CROSSINGS
-# Each block's shortest bench once at each crossing: the decision bench through signoff with the
-# crossing corners of benches/design/design.toml, the sampling and kickback design runs with
-# their corner files. Five runs at a time unless CROSSING_CORES says otherwise.
-CROSSINGS := slow_hot fast_hot_low_vdd slow_cold_fast_passives fast_hot_slow_passives slow_cold_trough
+# Each block's shortest bench once at each crossing and at the kit's skewed corners: the decision
+# bench through signoff with the corners of benches/design/design.toml, the sampling and kickback
+# design runs with their corner files. Five runs at a time unless CROSSING_CORES says otherwise.
+CROSSINGS := slow_hot fast_hot_low_vdd slow_cold_fast_passives fast_hot_slow_passives slow_cold_trough \
+  sf_low_vdd_cold sf_low_vdd_hot fs_high_vdd_cold fs_high_vdd_hot
 CROSSING_RUNS := build/design/crossings
 CROSSING_CORES ?= 5
 comma := ,
@@ -39,14 +40,14 @@ DECISION_LINES := '^(delay_rise_ns|delay_fall_ns|plate_rise_mv|plate_fall_mv|kic
 SAMPLING_LINES := '^[a-z_0-9]+ = |^[01] 0\.[567] '
 KICKBACK_LINES := '^(zero|full|mid|settling|charge|kickback)'
 
-crossings: all
+crossings: all build/design/.spiceinit
 	rm -rf $(CROSSING_RUNS) && mkdir -p $(CROSSING_RUNS)
 	@status=0; TIMEFORMAT="decision: wall %R s, cpu %U s"; \
 	time signoff sim benches/design/design.toml decision --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	  -j $(CROSSING_CORES) --out $(CROSSING_RUNS)/decision > $(CROSSING_RUNS)/decision.log 2>&1 || status=1; \
 	TIMEFORMAT="sampling and kickback: wall %R s, cpu %U s"; \
 	time for bench in sampling kickback; do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	  xargs -P $(CROSSING_CORES) -n 2 sh -c 'SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/$$1.inc benches/design/$$0.sp \
+	  xargs -P $(CROSSING_CORES) -n 2 sh -c 'SPICE_USERINIT_DIR=build/design ngspice -b benches/design/$$1.inc benches/design/$$0.sp \
 	    > $(CROSSING_RUNS)/$$0.$$1.log 2>&1 || { echo "$$0 $$1: ngspice failed"; exit 1; }' || status=1; \
 	grep '^row ' $(CROSSING_RUNS)/decision.log; \
 	for corner in $(CROSSINGS); do \
@@ -75,35 +76,21 @@ wakeup: all | build/design
 	  grep -q '^pd_exit_cm_conversions = ' $$log || { echo "wakeup $$corner: no figures (see $$log)"; status=1; }; \
 	done; exit $$status
 
-# RIPPLE ON A CODE TRANSITION
-# The ripple bench with its input just above the lower edge of code 252 (near full scale) and of
-# code 129 (mid-scale), on five fixed-seed mismatch samples and the nominal run, at
-# fast_hot_low_vdd and slow_cold: 24 whole-converter runs.
-RIPPLE_TRANSITION := build/design/ripple_transition
-RIPPLE_CORES ?= 8
-
-ripple-transition: all | build/design
-	@status=0; TIMEFORMAT="ripple_transition: wall %R s, cpu %U s"; \
-	time signoff sim benches/design/design.toml ripple_transition --corner fast_hot_low_vdd,slow_cold \
-	  --samples 5 --at transition=252,129 -j $(RIPPLE_CORES) --out $(RIPPLE_TRANSITION) \
-	  > build/design/ripple_transition.log 2>&1 || status=1; \
-	grep -E '^ripple_transition ' build/design/ripple_transition.log; exit $$status
-
 # SUPPLY ORDER
 # VREF and a full-scale input up while VDD is held at 0 V or left unpowered.
-supply-order: netlists dac-array | build/design
+supply-order: netlists dac-array build/design/.spiceinit | build/design
 	$(call design_run,supply_order,typical fast_hot,'^[a-z_]+ rail_v = ')
 
 # PLATE OFFSET
 # End-of-range plate offset less the mid-scale one before the last decision, at the locked
 # corners, the crossings and the skewed corners, PLATE_CORES runs at a time.
-PLATE_CORNERS := typical slow_cold fast_hot $(CROSSINGS) sf_low_vdd_cold sf_low_vdd_hot fs_high_vdd_cold fs_high_vdd_hot
+PLATE_CORNERS := typical slow_cold fast_hot $(CROSSINGS)
 PLATE_CORES ?= 6
 
-plate-offset: netlists dac-array | build/design
+plate-offset: netlists dac-array build/design/.spiceinit | build/design
 	@status=0; TIMEFORMAT="plate_offset: wall %R s, cpu %U s"; \
 	time for corner in $(PLATE_CORNERS); do echo $$corner; done | \
-	  xargs -P $(PLATE_CORES) -n 1 sh -c 'SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/$$0.inc \
+	  xargs -P $(PLATE_CORES) -n 1 sh -c 'SPICE_USERINIT_DIR=build/design ngspice -b benches/design/$$0.inc \
 	    benches/design/plate_offset.sp > build/design/plate_offset.$$0.log 2>&1 || { echo "plate_offset $$0: failed"; exit 1; }' || status=1; \
 	for corner in $(PLATE_CORNERS); do \
 	  grep -E '^(end_less_mid_mv|over_zero_less_mid_mv|over_full_less_mid_mv) = ' build/design/plate_offset.$$corner.log \

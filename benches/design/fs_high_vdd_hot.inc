@@ -1,6 +1,6 @@
 * fs_high_vdd_hot corner for the design testbenches (fs, 1.32 V, 85 C, passives typical)
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_fs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_fs
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=1.32 vref=1.0
 .temp 85

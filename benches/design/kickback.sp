@@ -10,7 +10,7 @@
 .include build/netlist/comparator.spice
 .include build/netlist/clock_buffer.spice
 .include spice/dac_array.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
 .param lsb={2*vref/256}
 .param cm=0.6 difference=0

@@ -10,7 +10,7 @@
 .include build/netlist/clock_buffer.spice
 .include build/netlist/dac_gate_buffer.spice
 .include spice/dac_array.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
 .param lsb={2*vref/256}
 .param cm=0.6 difference=0
@@ -155,8 +155,9 @@ cw_down_n0 down_n0 vss 12f
 cw_vinp vinp vss 25f
 cw_vinn vinn vss 25f
 
-* The floating driver nodes need rshunt for the operating point of the two arrays.
-.option method=gear reltol=1e-4 rshunt=1e12
+* The floating driver nodes need rshunt for the operating point of the two arrays; 0.1 Tohm, as in
+* the kickback testbench, because 1 Tohm leaves sf at 1.08 V and -40 C without one.
+.option method=gear reltol=1e-4 rshunt=1e11
 .save v(topp) v(topn) v(cmp_clk)
 
 .control

@@ -8,7 +8,7 @@
 .include build/netlist/phase_generator.spice
 .include build/netlist/vx_reference.spice
 .include spice/dac_array.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
 .param lsb={2*vref/256}
 .param vin=0.6 amplitude=0 frequency=2meg

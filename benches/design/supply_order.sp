@@ -1,4 +1,4 @@
-* Supply order: VREF and the inputs up while VDD is held at 0 V or left unpowered
+* Supply order: VREF and the inputs up while VDD is held at 0 V or left unpowered, and the inputs up while VREF is off
 
 .include build/netlist/dac_unit.spice
 .include build/netlist/dac_cell.spice
@@ -10,15 +10,15 @@
 .include build/netlist/clock_buffer.spice
 .include build/netlist/dac_gate_buffer.spice
 .include spice/dac_array.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
-.param reference_on=1 input_on=1 rail_source=1
+.param reference_on=1 input_on=1 rail_source=1 rail_on=0 sample_on=0
 .param vinp_level=1.1 vinn_level=0.1
 
 * SUPPLIES
-* VDD's source stays at 0 V. A source resistance of 1 ohm holds the rail down, and 1 Mohm
-* stands for a rail that nothing powers, whose level VREF and the inputs then set.
-vsupply vdd_source 0 0
+* VDD's source sits at 0 V but for the last case. A source resistance of 1 ohm holds the rail
+* down, and 1 Mohm stands for a rail that nothing powers, whose level VREF and the inputs then set.
+vsupply vdd_source 0 {rail_on*vdd}
 rsupply vdd_source vdd {rail_source}
 crail vdd 0 100p
 vreference vref_source 0 pwl(0 0 20n {reference_on*vref})
@@ -36,7 +36,9 @@ rinn vinn_source vinn 50
 * The control and its buffers sit on the same unpowered rail, so every control line is driven
 * by a kit buffer on VDD from a low input. CLK stays low.
 vlow low 0 0
-xsample_driver sample low vdd vss sg13g2_buf_4
+* In the last case the control holds SAMPLE high, as in reset, so the input switches conduct.
+vsample_level sample_level 0 {sample_on*rail_on*vdd}
+xsample_driver sample sample_level vdd vss sg13g2_buf_4
 xcmp_en_driver cmp_en low vdd vss sg13g2_buf_4
 xpd_driver pd low vdd vss sg13g2_buf_4
 xdown_p6 down_p6_logic low vdd vss sg13g2_buf_4
@@ -94,7 +96,7 @@ xflop flop_q flop_qn clk_out decision vdd vdd vss sg13g2_dfrbp_1
 .save v(vdd) v(vref) i(vsupply) i(vreference) i(vinp) i(vinn)
 
 .control
-foreach case 1 2 3 4
+foreach case 1 2 3 4 5
   if $case = 1
     set name = reference_only
     alterparam reference_on = 1
@@ -118,6 +120,14 @@ foreach case 1 2 3 4
     alterparam reference_on = 1
     alterparam input_on = 1
     alterparam rail_source = 1meg
+  end
+  if $case = 5
+    set name = reference_off
+    alterparam reference_on = 0
+    alterparam input_on = 1
+    alterparam rail_source = 1
+    alterparam rail_on = 1
+    alterparam sample_on = 1
   end
   reset
   tran 0.2n 400n

@@ -34,7 +34,7 @@ sets neither side (note on DAC driver gates at the reference level). At this cro
 64-unit half's fall and rise time constants are 0.092 and 0.065 ns, the same as at fast_hot,
 the worst error at the end-of-range patterns is 0.45 mV and no decision of 24 is wrong::
 
-    SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/fast_hot_low_vdd.inc benches/design/kickback.sp
+    SPICE_USERINIT_DIR=build/design ngspice -b benches/design/fast_hot_low_vdd.inc benches/design/kickback.sp
 
 The static plate offset was unchanged by the new drivers alone (2.5 to 3.0 mV before the
 decisions, corrected by the testbench), so it does not come from them. With the top switch of

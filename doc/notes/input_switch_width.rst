@@ -21,7 +21,7 @@ and 0.412 ns at 0.17 um a unit, from a copy of benches/design/sampling.sp with t
 parameters. We took 0.16 um (Wp 0.32 um), which gives 0.435 ns at slow_cold_trough, 0.381 ns at
 slow_cold and 0.098 ns at typical with the committed cells::
 
-    SPICE_USERINIT_DIR=benches/design ngspice -b benches/design/slow_cold_trough.inc benches/design/sampling.sp
+    SPICE_USERINIT_DIR=build/design ngspice -b benches/design/slow_cold_trough.inc benches/design/sampling.sp
 
 The phase energy at typical rose from 0.89 to 1.34 pJ a conversion, with the larger driver
 enable gates included.

@@ -52,7 +52,7 @@ The sign-off verdicts of that run were SIGNOFF PASS for `signoff/caurel.toml` an
 
 The drawn comparator is 13.95 x 21.85 um (307 um2). Its layout is in doc/comparator_layout.png, and the project's own script finds its farthest N+ area 6.4 um from a substrate tie (LU.b allows 20 um). The datasheet (doc/datasheet.rst) gives the pins, the power split, the wake-up time and the model's spectrum, SNDR against offset and transfer curve.
 
-`signoff/pending` lists what is still open, none of it a row of the specification: the DAC drivers' balance and a plate offset at the crossing ff, 1.08 V, 85 C, the input switch's R_on C figure and the model's residual track error at slow_cold, the routed control's area against the floorplan, and a fault in the kit's DRC deck.
+`signoff/pending` lists what is still open, none of it a row of the specification: the top-plate leakage at the crossings ff and sf at 1.08 V and 85 C (0.78 and 0.34 mV against a 0.3 mV budget, after five recorded attempts), supply ripple on a code transition under mismatch, the model's residual track error at slow_cold, the later steps of the plan (the drawn DAC, the calibration mode, the lean control, the datasheet's integration figures), the routed control's area against the floorplan, and a fault in the kit's DRC deck.
 
 Design runs outside sign-off, each recorded in its design note in `doc/`:
 
@@ -60,14 +60,19 @@ Design runs outside sign-off, each recorded in its design note in `doc/`:
 |---|---|---|
 | Input switch conductance against channel length | `make switch-sweep` | Input switch |
 | Sampling network: track settling, phases, VX, gate drive | `make sampling` | Sampling network and DAC |
-| Comparator kick against the DAC drivers | `make kickback` | DAC drivers against the comparator kick |
+| Comparator kick against the DAC drivers at eight corners and skews | `make kickback` | DAC driver gates at the reference level |
+| End-of-range plate offset at twelve corners, crossings and skews | `make plate-offset` | Top-plate leakage at the ends of the range |
+| Over-range and power-down rows at the three corners | `make recovery` | Operating points, over-range and power-down |
+| VREF and the inputs against an unpowered VDD, and the inputs against an unpowered VREF | `make supply-order` | Datasheet, section Supply order |
 | Control through d_cosim with a behavioural comparator | `make control-smoke` | Conversion control |
-| Each block's shortest bench at the corner crossings | `make crossings` | Corner crossings |
+| Each block's shortest bench at the corner crossings and the kit's skewed corners | `make crossings` | Corner crossings |
 | Ripple and convert on five fixed-seed mismatch samples | `make mismatch` | Corner crossings |
 | VX settling after power-up and PD exit | `make wakeup` | Sampling network and DAC, section Wake-up |
 | Layout picture of the drawn comparator | `make layout-picture` | Comparator layout |
 | The control's flow alone, into build/flow | `make flow` | Conversion control, section Place and route |
 | Datasheet plots from the model at typical | `make datasheet-plots` | Datasheet |
+
+The design runs that call ngspice directly take their start-up file from `build/design/.spiceinit`, which make writes from `PDK_ROOT` (one thread, the kit's compiled models, and a search path to the kit's model and standard-cell files).
 
 ## Commands
 
