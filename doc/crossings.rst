@@ -289,14 +289,59 @@ on it and at the kit's skewed corners sf at 1.08 V and fs at 1.32 V, each at -40
   kickback.
 - Sampling (``make sampling`` and the slow_cold_trough corner file): the input track lag is
   0.381 ns at slow_cold and 0.435 ns at slow_cold_trough, within 0.5 ns.
-- Plate offset (``make plate-offset``): PLATE_OFFSET_SUMMARY
+- Plate offset (``make plate-offset``), the end-pattern plate offset less the mid-scale one
+  before the last decision, budget 0.3 mV:
+
+  ========================= ========
+  Corner                    mV
+  ========================= ========
+  typical                   -0.08
+  slow_cold                 -0.07
+  fast_hot                  -0.08
+  slow_hot                  -0.03
+  fast_hot_low_vdd          **-0.78**
+  slow_cold_fast_passives   -0.08
+  fast_hot_slow_passives    -0.07
+  slow_cold_trough          -0.07
+  sf_low_vdd_cold           -0.15
+  sf_low_vdd_hot            **-0.34**
+  fs_high_vdd_cold          -0.04
+  fs_high_vdd_hot           -0.04
+  ========================= ========
+
+  These were run on the circuits of commit 4f21a7c with the shunt of 1 Tohm, except
+  sf_low_vdd_cold, which found no operating point with it and was run on commit 9a1ea96 with
+  0.1 Tohm, as the kickback testbench is (note on the kickback operating point at sf and low
+  supply).
 - Convert at fast_hot_low_vdd (``signoff sim benches/design/design.toml convert --corner
-  fast_hot_low_vdd``): all eight codes exact, where code 2 had read as 3.
+  fast_hot_low_vdd``, circuits of commit 9a1ea96, 436 s of CPU): all eight codes exact, where
+  code 2 had read as 3, with the comparator's common mode from 0.637 to 0.657 V, 242 ps from
+  the input switches off to the first driver on, and 100 ps from the last driver off to the
+  input switches on.
+
+The decision and sampling benches at the skewed corners were run on the circuits of commit
+9a1ea96 with the commands of ``make crossings`` for those four corners alone (decision through
+signoff on two cores, 548 s of CPU):
+
+========================= ======== ============ ============ ============
+Corner                    delay_ns Input track  Top-plate    Phase energy
+                                   lag (ns)     track lag    (pJ)
+                                                (ns)
+========================= ======== ============ ============ ============
+sf_low_vdd_cold           1.262    0.204        0.109        1.13
+sf_low_vdd_hot            1.440    0.161        0.114        1.16
+fs_high_vdd_cold          0.765    0.055        0.087        1.57
+fs_high_vdd_hot           0.952    0.072        0.067        1.62
+Budget                    2.5      0.5          0.2
+========================= ======== ============ ============ ============
+
+The decision row at 85 C (``decision_time_slow_hot``) adds 85 C to each of these corners and
+reads at most 1.440 ns.
 
 Open
 ----
 
 - At ff, 1.08 V, 85 C and sf, 1.08 V, 85 C the top-plate leakage still misses its 0.3 mV
-  budget (PLATE_OFFSET_MISS). A lower VX meets it in a scratch copy and waits for its review.
+  budget (0.78 and 0.34 mV). A lower VX meets it in a scratch copy and waits for its review.
 - One sample of five still reaches the typical row's 1 LSB with no margin,
   as comparator offset alone would in about one sample in seven.

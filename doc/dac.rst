@@ -623,8 +623,33 @@ plate, while the leakage falls only from 0.75 to 0.62 mV. With the previous swit
 other cost was the 0.24 mV of balance from its unequal junctions, which odd finger counts
 remove. Without mismatch there is nothing else for it to balance, and no run here shows a
 benefit. We keep the across switch, because its removal costs three times the gate load for
-a leakage gain of 0.1 mV. The convert bench with five fixed-seed mismatch samples, with and
-without it, is still to show its worth under mismatch.
+a leakage gain of 0.1 mV.
+
+We then ran the convert bench with five fixed-seed mismatch samples at typical, once on the
+present top switch and once on a copy without the across switch and with the widened VX
+switches of the last row (the patch of that copy is not kept):
+
+    signoff sim signoff/caurel.toml convert --corner typical --samples 5 -j 3
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - With the across switch
+     - Without it
+   * - nominal and samples 1 to 4
+     - 2 131 253 112 4 200 251 56 (all exact)
+     - the same
+   * - sample 5
+     - 1 130 252 111 3 199 250 55 (every code one low)
+     - 2 131 253 112 4 200 251 56 (all exact)
+
+Both runs took about 48 CPU-minutes on the circuits of commit 9a1ea96. A sample draws its
+mismatch device by device in netlist order, and the top switch comes before the comparator,
+so removing two devices changes the draws of the comparator's input pair as well. A single
+sample that differs therefore cannot be laid to the across switch, and the DC inputs of this
+bench cannot show a tracking figure at all. Under mismatch the runs show no worth of the
+switch and no harm, and the tracking figures above decide: we keep it.
 
 A lower VX
 ~~~~~~~~~~

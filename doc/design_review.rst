@@ -424,10 +424,13 @@ stands in ``signoff/pending``.
      - Kept. Without it the sampling run's top-plate track error at slow_cold is 26.4 mV
        (2.10 ns) against 2.26 mV (0.18 ns) with it. Widening the VX switches to the same time
        constant needs 3.3 times the gate area on TOP and TOP_B and gains about 0.1 mV of
-       leakage. The plan's mismatch run of the convert bench with and without it was not made,
-       because its DC inputs cannot show a tracking figure.
-     - Sampling design run on a copy without the switch, recorded in the description of the
-       sampling network and DAC, section The across switch.
+       leakage. The convert bench with five fixed-seed mismatch samples gave the same codes
+       with and without it in the nominal run and samples 1 to 4. Sample 5 was one code low
+       with it and exact without, which the changed draws of the comparator's devices can
+       explain as well, so the run shows neither worth nor harm.
+     - Sampling design run and the convert bench with five mismatch samples, each on a copy
+       without the switch, recorded in the description of the sampling network and DAC,
+       section The across switch.
    * - A14
      - Only LVS checked the S-R latch's power-down reset, and the power-down current was in no
        row.
