@@ -150,68 +150,46 @@ proc cm_max_v {values} {
     return [tcl::mathfunc::max {*}[common_modes $values]]
 }
 
-# Smallest time from the input switches' gates crossing off to the first driver turning on, over
-# the eight sampling instants. The crossings are in ps from the start of each instant's window,
-# and the four of one instant must lie within 10 ns, or one of them belongs to another instant.
-proc order_ps {values} {
+# Smallest gap, over eight phase events, from the later of two crossings that must come first
+# to the earlier of two that must follow. The crossings are in ps from the start of each event's
+# window, and the four of one event must lie within 10 ns, or one of them belongs to another.
+proc smallest_gap {values first second} {
     set smallest {}
     for {set k 0} {$k < 8} {incr k} {
-        set crossings {}
-        foreach name {track_off track_b_off drive_on drive_b_on} {
+        set times {}
+        foreach name [concat $first $second] {
             set time [number $values ${name}_$k]
             if {$time <= 0} {
                 reject "${name}_$k is not after the start of its window: $time ps"
             }
-            dict set crossings $name $time
+            dict set times $name $time
         }
-        set times [dict values $crossings]
-        set spread [expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}]
+        set all [dict values $times]
+        set spread [expr {[tcl::mathfunc::max {*}$all] - [tcl::mathfunc::min {*}$all]}]
         if {$spread > 10000} {
-            reject "the phase crossings of instant $k lie $spread ps apart"
+            reject "the phase crossings of event $k lie $spread ps apart"
         }
-        dict with crossings {
-            set order [expr {min($drive_on, $drive_b_on) - max($track_off, $track_b_off)}]
-        }
-        if {$smallest eq "" || $order < $smallest} {
-            set smallest $order
+        set done [tcl::mathfunc::max {*}[lmap name $first {dict get $times $name}]]
+        set next [tcl::mathfunc::min {*}[lmap name $second {dict get $times $name}]]
+        if {$smallest eq "" || $next - $done < $smallest} {
+            set smallest [expr {$next - $done}]
         }
     }
-    foreach name {track_off track_b_off drive_on drive_b_on} {
+    foreach name [concat $first $second] {
         none_beyond $values $name 8
     }
     return $smallest
 }
 
-# Smallest time from the last driver turning off to the input switches turning on, at the eight
-# restarts of tracking that follow the counted VALIDs. The crossings are in ps from 1 ns before
-# each VALID, and the four of one restart must lie within 10 ns.
+# Input switches off to the first driver on, at the eight sampling instants.
+proc order_ps {values} {
+    return [smallest_gap $values {track_off track_b_off} {drive_on drive_b_on}]
+}
+
+# Last driver off to the input switches on, at the eight restarts of tracking that follow the
+# counted VALIDs, read from 1 ns before each VALID.
 proc release_ps {values} {
-    set smallest {}
-    for {set k 0} {$k < 8} {incr k} {
-        set crossings {}
-        foreach name {drive_off drive_b_off track_on track_b_on} {
-            set time [number $values ${name}_$k]
-            if {$time <= 0} {
-                reject "${name}_$k is not after the start of its window: $time ps"
-            }
-            dict set crossings $name $time
-        }
-        set times [dict values $crossings]
-        set spread [expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}]
-        if {$spread > 10000} {
-            reject "the phase crossings of restart $k lie $spread ps apart"
-        }
-        dict with crossings {
-            set release [expr {min($track_on, $track_b_on) - max($drive_off, $drive_b_off)}]
-        }
-        if {$smallest eq "" || $release < $smallest} {
-            set smallest $release
-        }
-    }
-    foreach name {drive_off drive_b_off track_on track_b_on} {
-        none_beyond $values $name 8
-    }
-    return $smallest
+    return [smallest_gap $values {drive_off drive_b_off} {track_on track_b_on}]
 }
 
 # RECOVERY BENCH

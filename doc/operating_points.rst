@@ -3,13 +3,14 @@ Operating points, over-range and power-down
 
 The converter depends on four operating points that no locked row reads. The comparator's
 input common mode must stay inside the specification's 0.5 to 0.7 V window at every decision.
-The DAC drivers may move the bottom plates only after the input switches have opened. An input
+The DAC drivers may move the bottom plates only after the input switches have opened, and
+must let go of them before the switches close again. An input
 beyond the range must give code 0 or 255 and leave the next conversion clean. Power-down must
 reset the S-R latch, draw little current while the clock keeps running, and give a correct
 first code after release. We hold each of them with a project row at typical, slow_cold and
-fast_hot. They answer cases A10, A11, A12 and A14 of the design review.
+fast_hot. They answer cases A10, A11, A12, A14 and V3 of the design review.
 
-The common-mode and order rows read the convert testbench, so they are in the sign-off
+The common-mode, order and release rows read the convert testbench, so they are in the sign-off
 configuration and cost no extra simulation. The over-range and power-down rows need a
 whole-converter run of their own (about 5 CPU-minutes a corner), which would take the sign-off
 past its CPU budget of 150 minutes once the DAC's gate buffers had made every whole-converter
@@ -40,6 +41,11 @@ Rows
      - at least 50 ps
      - margin for the delay along the phase nets to the farthest cell, which the converter
        netlist lumps into one wire load per net
+   * - driver_switch_release
+     - convert.release_ps
+     - at least 50 ps
+     - the same margin, at the restart of tracking, where DRIVE passes a gate buffer on VREF
+       that DRIVE_B does not
    * - overrange_high
      - recovery.overrange_high_code
      - at least 255
@@ -80,6 +86,14 @@ counted conversions is read from 15 ns before its sampling instant up to its VAL
   DRIVE_B has fallen below VREF less 10 % of VDD, whichever comes first. The order is the
   first "on" less the last "off", and the figure is the smallest of the eight sampling
   instants. These thresholds hold whether DRIVE swings to VDD or to VREF.
+
+- When tracking restarts at each VALID, the drivers must let go of the bottom plates before the
+  input switches close. A driver counts as off once DRIVE has fallen below 10 % of VDD and
+  DRIVE_B has risen above 90 % of VDD, and the switches count as on once TRACK has risen above
+  10 % of VDD or TRACK_B has fallen below 90 % of VDD. The release is the first "on" less the
+  last "off", and the figure is the smallest of the eight restarts that follow the counted
+  VALIDs. These thresholds are conservative for DRIVE_B and TRACK_B, whose PMOS have their
+  sources at VREF or at the input, so the figure is a lower bound of the true gap.
 
 The deck prints the phase crossings in ps from the start of each window, because ngspice's
 echo keeps only six digits. The picks are in ``benches/figures.tcl``. A conversion with other
