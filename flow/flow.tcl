@@ -81,6 +81,11 @@ file attributes $scratch -permissions 0700
 set env(TMPDIR) $scratch
 set env(XDG_RUNTIME_DIR) $scratch
 
+# Yosys starts ABC from several threads at once, and one sign-off run left yosys and yosys-abc
+# both waiting on their pipe for good. One thread keeps the synthesis the same and starts one
+# ABC at a time (note on the ABC pipe hang).
+set env(YOSYS_MAX_THREADS) 1
+
 # ORFS FLOW
 set started [clock seconds]
 run [file join $work orfs.log] make -j 1 -C $env(FLOW_HOME) \
