@@ -99,12 +99,12 @@ plate-offset: netlists dac-array build/design/.spiceinit | build/design
 	done; exit $$status
 
 # OVER-RANGE AND POWER-DOWN
-# The recovery bench and its rows at the three locked corners, through signoff.
+# The recovery bench and its sign-off rows at the three locked corners alone.
 RECOVERY := build/design/recovery
 
 recovery: all | build/design
 	@status=0; TIMEFORMAT="recovery: wall %R s, cpu %U s"; \
-	time signoff sim benches/design/design.toml recovery --corner typical,slow_cold,fast_hot -j 3 \
+	time signoff sim signoff/caurel.toml recovery --corner typical,slow_cold,fast_hot -j 3 \
 	  --out $(RECOVERY) > build/design/recovery.log 2>&1 || status=1; \
 	grep -E '^row ' build/design/recovery.log; \
 	for corner in typical slow_cold fast_hot; do \
