@@ -2,11 +2,11 @@ Caurel datasheet
 ================
 
 Caurel is an 8-bit, 4 MS/s fully differential SAR ADC hard macro on IHP SG13G2 (sg13_lv
-devices) for the readout channel of a sensor chip. It converts a 2.0 Vppd input around a
-0.6 V common mode against a 1.0 V reference, in ten cycles of a 40 MHz clock, from the 1.2 V
-supply that it shares with the chip's logic. Supply noise reaches the comparator and the
-sampling switches only as common mode, and VREF feeds nothing but the DAC drivers and the VX
-divider.
+devices) for the readout channel of a sensor chip. It converts a 2.0 Vppd input around a 0.6 V
+common mode against a 1.0 V reference, in ten cycles of a 40 MHz clock, from the 1.2 V supply
+that it shares with the chip's logic. Supply noise reaches the comparator and the sampling
+switches only as common mode, and VREF feeds nothing but the DAC drivers with their gate
+buffers and the VX divider.
 
 The comparator is a StrongARM latch with no preamplifier and a NAND S-R latch. The sampling
 is bottom-plate, on a binary-weighted differential cap_cmim DAC of 256 units a side with
@@ -20,7 +20,7 @@ Pins
 Pin         Dir    Description
 =========== ====== ===========================================================================
 VDD, VSS    supply 1.2 V (1.08 to 1.32 V), shared with the chip's logic
-VREF        supply 1.0 V reference, drawn only by the DAC drivers and the 1 uA VX divider
+VREF        supply 1.0 V reference, drawn only by the DAC drivers, their gate buffers and the VX divider
 VINP, VINN  in     differential input, 2.0 Vppd full scale, 0.6 V common mode
 CLK         in     40 MHz, 50 % duty, ten cycles a conversion
 RST_N       in     reset of the control, active low, asserted asynchronously and released
@@ -56,11 +56,11 @@ runs on the transistors at the same corner), schematic (transistor netlists with
 loads, the comparator extracted) or extracted (the drawn comparator's capacitance-only
 extraction). The limits are the specification's. The runs are:
 
-- sign-off: ``bash .ci/run`` in a clean clone of commit b99e36c, which gave every figure of
-  the table below,
-- model run: ``signoff sim signoff/caurel.toml model --corner typical,slow_cold,fast_hot`` on
-  the files of commit 5732724, whose model and block runs are those of the sign-off run and
-  gave the same figures to the last digit. The plots come from its typical run.
+- sign-off: ``bash .ci/run`` in a clean clone of commit be8856b with the shared folder beside
+  it, which gave every figure of the table below,
+- plots: the model run ``signoff sim signoff/caurel.toml model --corner typical`` on the files
+  of commit 5732724, before the DAC drivers and the input switch were changed. Its SNDR at
+  typical was 49.66 dB against 49.68 dB now, and the plots were not made again.
 
 .. list-table::
    :header-rows: 1
@@ -74,27 +74,27 @@ extraction). The limits are the specification's. The runs are:
      - Source, run
    * - SNDR, 2.0 Vppd at 1.988 MHz, 1024 codes
      - at least 46 dB (stretch 48)
-     - 49.66 dB
-     - 48.70 dB
      - 49.68 dB
+     - 49.11 dB
+     - 49.67 dB
      - model, sign-off
    * - SFDR
      -
-     - 66.1 dB
-     - 56.5 dB
-     - 67.6 dB
+     - 65.3 dB
+     - 58.8 dB
+     - 68.1 dB
      - model, sign-off
    * - ENOB
      -
      - 7.96
-     - 7.80
+     - 7.87
      - 7.96
      - model, sign-off
    * - SNDR at a 7.5 mV comparator offset
      -
-     - 47.64 dB
-     - 46.98 dB
-     - 47.62 dB
+     - 47.61 dB
+     - 47.23 dB
+     - 47.60 dB
      - model, sign-off
    * - Largest code error of eight DC inputs
      - 1 LSB at typical, 2 LSB at every corner
@@ -122,8 +122,8 @@ extraction). The limits are the specification's. The runs are:
      - extracted, sign-off
    * - Decision time at 1 mV, loaded by a flip-flop input
      - at most 2.5 ns
-     - 1.04 ns
-     - 1.53 ns (1.72 ns at 85 C)
+     - 1.03 ns
+     - 1.53 ns (1.71 ns at 85 C)
      - 0.85 ns
      - extracted, sign-off
    * - Drawn comparator alone: DRC, LVS, decision time at 1 mV
@@ -140,7 +140,7 @@ extraction). The limits are the specification's. The runs are:
      - extracted, sign-off (model's block run)
    * - Analog and reference power, 4 MS/s
      - at most 0.4 mW with the logic
-     - 21.2 uW
+     - 22.2 uW
      -
      -
      - schematic, sign-off
@@ -185,24 +185,25 @@ At typical and 4 MS/s:
 ======================================= =========== =====================================
 Part                                    Power (uW)  Source
 ======================================= =========== =====================================
-Analog blocks from VDD                  16.5        schematic, convert bench, sign-off
-Reference current from VREF             4.7         schematic, convert bench, sign-off
+Analog blocks from VDD                  14.8        schematic, convert bench, sign-off
+Reference current from VREF             7.4         schematic, convert bench, sign-off
 Conversion control                      120.6       routed block, flow bench, sign-off
-Total                                   141.8       at most 400 (specification)
+Total                                   142.8       at most 400 (specification)
 ======================================= =========== =====================================
 
 The analog figure excludes the control's supply branch, whose current in the convert bench is
-that of the co-simulation's output buffers and not of a synthesised control.
+that of the co-simulation's output buffers and not of a synthesised control, and the bench's
+output-load flip-flops. The reference current includes the DAC's gate buffers, which are
+supplied from VREF.
 
 Input range and over-range
 --------------------------
 
 The full scale is plus and minus VREF differential (2.0 Vppd) around a 0.6 V common mode, so
 each input swings from 0.1 to 1.1 V. Beyond full scale the code saturates at 0 or 255 and the
-next conversion is not disturbed: inputs 10 % beyond each end (VINP at 1.15 V and VINN at
-0.05 V, and the reverse) give codes 255 and 0, and a mid-scale input converted right after
-them is within 1 LSB (recovery bench, schematic, ``make recovery`` at typical, slow_cold and
-fast_hot). At
+next conversion is not disturbed: inputs 10 % beyond each end (VINP at 1.15 V and VINN at 0.05
+V, and the reverse) give codes 255 and 0, and a mid-scale input converted right after them is
+within 1 LSB (recovery bench, schematic, sign-off, at typical, slow_cold and fast_hot). At
 slow_cold that input is 70 mV above VDD. The inputs must stay within the supply-order rule
 below.
 
@@ -210,7 +211,7 @@ Power-down
 ----------
 
 With PD asserted and CLK running, the analog blocks draw 2.5 uA at typical, 2.2 uA at slow_cold
-and 3.3 uA at fast_hot (recovery bench, schematic, ``make recovery``, limit 5 uA). Of this,
+and 3.3 uA at fast_hot (recovery bench, schematic, sign-off, limit 5 uA). Of this,
 about 1 uA is the VX divider on VREF, which stays on so that the top plates remain at VX, and
 about 1.5 uA is the clock buffer, which keeps clocking the control. The S-R latch is held reset
 (DECISION low), and the first code after PD is released is within 1 LSB.

@@ -10,13 +10,10 @@ reset the S-R latch, draw little current while the clock keeps running, and give
 first code after release. We hold each of them with a project row at typical, slow_cold and
 fast_hot. They answer cases A10, A11, A12, A14 and V3 of the design review.
 
-The common-mode, order and release rows read the convert testbench, so they are in the sign-off
-configuration and cost no extra simulation. The over-range and power-down rows need a
-whole-converter run of their own (about 5 CPU-minutes a corner), which would take the sign-off
-past its CPU budget of 150 minutes once the DAC's gate buffers had made every whole-converter
-run about a fifth slower. They are therefore in the design configuration
-``benches/design/design.toml`` and run by ``make recovery`` outside CI, with the result
-recorded below.
+The common-mode, order and release rows read the convert testbench, so they cost no extra
+simulation. The over-range and power-down rows need a whole-converter run of their own, the
+recovery testbench, of about 5 CPU-minutes a corner. ``make recovery`` runs it alone at the
+three corners.
 
 Rows
 ----

@@ -81,10 +81,10 @@ file attributes $scratch -permissions 0700
 set env(TMPDIR) $scratch
 set env(XDG_RUNTIME_DIR) $scratch
 
-# Yosys starts ABC from several threads at once, and one sign-off run left yosys and yosys-abc
-# both waiting on their pipe for good. One thread keeps the synthesis the same and starts one
-# ABC at a time (note on the ABC pipe hang).
-set env(YOSYS_MAX_THREADS) 1
+# Yosys drives yosys-abc through a pipe, and with TERM unset or dumb, as in CI's empty
+# environment, both wait on each other for good. A known terminal type avoids it (note on the
+# ABC pipe hang).
+set env(TERM) xterm
 
 # ORFS FLOW
 set started [clock seconds]

@@ -1,6 +1,6 @@
 # Caurel
 
-Caurel is an 8-bit, 4 MS/s fully differential SAR ADC hard macro on IHP SG13G2 (sg13_lv devices) for the readout channel of a sensor chip. It converts a 2.0 Vppd input around a 0.6 V common mode against a 1.0 V reference, from a 1.2 V supply (1.08 to 1.32 V) at -40 to 85 C, in ten cycles of a 40 MHz clock. The macro sits beside the chip's logic and shares its supply, so the design keeps that supply's noise out of the codes: the comparator and the sampling switches see supply ripple only as common mode, and VREF feeds nothing but the DAC drivers and the VX divider.
+Caurel is an 8-bit, 4 MS/s fully differential SAR ADC hard macro on IHP SG13G2 (sg13_lv devices) for the readout channel of a sensor chip. It converts a 2.0 Vppd input around a 0.6 V common mode against a 1.0 V reference, from a 1.2 V supply (1.08 to 1.32 V) at -40 to 85 C, in ten cycles of a 40 MHz clock. The macro sits beside the chip's logic and shares its supply, so the design keeps that supply's noise out of the codes: the comparator and the sampling switches see supply ripple only as common mode, and VREF feeds nothing but the DAC drivers with their gate buffers and the VX divider.
 
 The comparator is a StrongARM latch with no preamplifier. An NMOS input pair on a clocked tail integrates onto its drains, a cross-coupled inverter pair stacked on those drains regenerates, four PMOS devices reset the internal and output nodes, and a NAND S-R latch with a power-down reset holds the decision. The rest is plain: CMOS transmission-gate input switches, bottom-plate sampling on a binary-weighted differential cap_cmim DAC, and tri-state inverter drivers supplied from VREF.
 
@@ -62,7 +62,7 @@ Design runs outside sign-off, each recorded in its design note in `doc/`:
 | Sampling network: track settling, phases, VX, gate drive | `make sampling` | Sampling network and DAC |
 | Comparator kick against the DAC drivers at eight corners and skews | `make kickback` | DAC driver gates at the reference level |
 | End-of-range plate offset at twelve corners, crossings and skews | `make plate-offset` | Top-plate leakage at the ends of the range |
-| Over-range and power-down rows at the three corners | `make recovery` | Operating points, over-range and power-down |
+| The recovery bench alone at the three corners | `make recovery` | Operating points, over-range and power-down |
 | VREF and the inputs against an unpowered VDD, and the inputs against an unpowered VREF | `make supply-order` | Datasheet, section Supply order |
 | Control through d_cosim with a behavioural comparator | `make control-smoke` | Conversion control |
 | Each block's shortest bench at the corner crossings and the kit's skewed corners | `make crossings` | Corner crossings |
