@@ -157,4 +157,76 @@ We set the limit from the design, not from the measured figure:
 That sums to 4.7 uA, and the row's limit is 5 uA. The row is meant to catch a block that keeps
 switching in power-down, though no such fault has been run against it.
 
-MEASURED_FIGURES
+Measured figures
+----------------
+
+From the sign-off run of commit e5ce994 (``bash .ci/run`` in a clean clone), schematic with the
+comparator extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - cm_min_v (V)
+     - 0.6314
+     - 0.6270
+     - 0.6362
+     - at least 0.5
+   * - cm_max_v (V)
+     - 0.6518
+     - 0.6487
+     - 0.6564
+     - at most 0.7
+   * - order_ps
+     - 264.4
+     - 435.5
+     - 161.5
+     - at least 50
+   * - release_ps
+     - 53.5
+     - 115.8
+     - 62.0
+     - at least 50
+   * - overrange_high_code
+     - 255
+     - 255
+     - 255
+     - at least 255
+   * - overrange_low_code
+     - 0
+     - 0
+     - 0
+     - at most 0
+   * - overrange_next_error_lsb
+     - 0
+     - 0
+     - 0
+     - at most 1
+   * - pd_decision_v (V)
+     - 3.3e-7
+     - 1.9e-8
+     - 1.25e-5
+     - at most 0.108
+   * - pd_current_ua
+     - 2.51
+     - 2.24
+     - 3.31
+     - at most 5
+   * - of which the clock buffer (uA)
+     - 1.49
+     - 1.31
+     - 1.92
+     -
+   * - pd_next_error_lsb
+     - 0
+     - 0
+     - 0
+     - at most 1
+
+The release row has the least margin, 3.5 ps at typical. Its thresholds are conservative, as
+said above, and DRIVE_B, which carries the pull-ups' enable gates of both arrays, is the last
+to cross them.
