@@ -56,7 +56,7 @@ runs on the transistors at the same corner), schematic (transistor netlists with
 loads, the comparator extracted) or extracted (the drawn comparator's capacitance-only
 extraction). The limits are the specification's. The runs are:
 
-- sign-off: ``bash .ci/run`` in a clean clone of commit be8856b with the shared folder beside
+- sign-off: ``bash .ci/run`` in a clean clone of commit e5ce994 with the shared folder beside
   it, which gave every figure of the table below,
 - plots: the model run ``signoff sim signoff/caurel.toml model --corner typical`` on the files
   of commit 5732724, before the DAC drivers and the input switch were changed. Its SNDR at
