@@ -25,8 +25,8 @@ env -i, TERM=xterm             finished
 ============================== ========
 
 Why ABC's line input needs a known terminal when it reads from a pipe was not looked into. A
-public report against the OpenROAD flow scripts (issue 4267, "yosys-abc deadlocks on Ubuntu
-24.04 (glibc 2.39) when invoked via pipe") describes the same two waits.
+public report on the OpenROAD flow scripts, "yosys-abc deadlocks on Ubuntu 24.04 (glibc 2.39)
+when invoked via pipe", describes the same two waits.
 
 Fix
 ---
