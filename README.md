@@ -26,29 +26,34 @@ The comparator is a StrongARM latch with no preamplifier. An NMOS input pair on 
 
 ## Results
 
-All figures below come from one sign-off run, `bash .ci/run` in a clean clone of commit b99e36c with the shared folder beside it, at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's. The comparator is drawn, and every bench simulates its capacitance-only extraction, while the other blocks are schematics with estimated wire loads. The Source column says which.
+All figures below come from one sign-off run, `bash .ci/run` in a clean clone of commit e5ce994 with the shared folder beside it, at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The limits are the specification's, except in the rows marked as the project's own. The comparator is drawn, and every bench simulates its capacitance-only extraction, while the other blocks are schematics with estimated wire loads. The Source column says which.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | Code error, eight DC inputs, typical | at most 1 LSB | 0 LSB | typical | schematic, comparator extracted |
 | Code error, eight DC inputs, every corner | at most 2 LSB | 0 LSB | worst of three corners | schematic, comparator extracted |
 | Offset sigma, untrimmed | at most 6 mV (stretch 3 mV) | 2.09 mV | typical, 30 fixed-seed samples | extracted |
-| Decision time at 1 mV, loaded by a flip-flop input | at most 2.5 ns | 1.53 ns (1.04 typical, 0.85 fast_hot) | slow_cold | extracted comparator, schematic clock buffer |
-| Decision time at the crossing ss, 1.08 V, 85 C (row of the project's own) | at most 2.5 ns | 1.72 ns | slow_cold at 85 C | extracted comparator, schematic clock buffer |
+| Decision time at 1 mV, loaded by a flip-flop input | at most 2.5 ns | 1.53 ns (1.03 typical, 0.85 fast_hot) | slow_cold | extracted comparator, schematic clock buffer |
+| Decision time at the crossing ss, 1.08 V, 85 C (project's row) | at most 2.5 ns | 1.71 ns | slow_cold at 85 C | extracted comparator, schematic clock buffer |
 | Drawn comparator alone: DRC, LVS, decision time at 1 mV | no error, match, at most 2.5 ns | no error, match, 1.54 ns (1.04 typical, 0.85 fast_hot) | slow_cold | extracted (`signoff/comparator.toml`) |
 | Code spread with 40 mVpp, 1.1 MHz ripple on VDD | at most 2 codes | 0 codes | every corner | schematic, comparator extracted |
-| SNDR near Nyquist, 2.0 Vppd | at least 46 dB (stretch 48 dB) | 48.70 dB (49.66 typical, 49.68 fast_hot) | slow_cold | model |
-| SNDR at a 7.5 mV comparator offset | | 46.98 dB (47.64 typical, 47.62 fast_hot) | slow_cold | model |
+| SNDR near Nyquist, 2.0 Vppd | at least 46 dB (stretch 48 dB) | 49.11 dB (49.68 typical, 49.67 fast_hot) | slow_cold | model |
+| SNDR at a 7.5 mV comparator offset | | 47.23 dB (47.61 typical, 47.60 fast_hot) | slow_cold | model |
 | Model against transistors, eight DC inputs | at most 1 LSB | 0 LSB | every corner | model and schematic |
-| Analog and reference power at 4 MS/s | at most 0.4 mW | 0.0212 mW | typical | schematic, comparator extracted |
+| Analog and reference power at 4 MS/s | at most 0.4 mW | 0.0222 mW | typical | schematic, comparator extracted |
 | Logic power, routed control | at most 0.4 mW | 0.1206 mW | typical | routed block |
-| Analog and logic power together | at most 0.4 mW | 0.1418 mW | typical | goal of the two rows above |
+| Analog and logic power together | at most 0.4 mW | 0.1428 mW | typical | goal of the two rows above |
+| Comparator common mode at every decision edge (project's rows) | 0.5 to 0.7 V | 0.627 to 0.656 V | slow_cold (lowest), fast_hot (highest) | schematic, comparator extracted |
+| Input switches off to the first driver on (project's row) | at least 50 ps | 161.5 ps (264.4 typical, 435.5 slow_cold) | fast_hot | schematic |
+| Last driver off to the input switches on (project's row) | at least 50 ps | 53.5 ps (115.8 slow_cold, 62.0 fast_hot) | typical | schematic |
+| Codes 10 % beyond each end, and the conversion after them (project's rows) | 255, 0, at most 1 LSB | 255, 0 and 0 LSB | every corner | schematic, comparator extracted |
+| Power-down: DECISION, analog current, first code after release (project's rows) | at most 0.108 V, 5 uA, 1 LSB | 12.5 uV, 3.31 uA (2.51 typical, 2.24 slow_cold), 0 LSB | worst of three corners | schematic, comparator extracted |
 | Control's self-checking bench | no failure | 0 failures in 571 checks | | logic (Verilator, around the model) |
 | Control's reset test | no unknown output | 0 | | logic (Icarus) |
 | Control's setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.329 and 0.125 ns | slow (setup), fast (hold) | routed block |
 | Control's detailed-route and antenna violations | none | 0 | | routed block |
 
-The sign-off verdicts of that run were SIGNOFF PASS for `signoff/caurel.toml` and for `signoff/comparator.toml`. All four planted faults are caught: a layout slip by the comparator's LVS, an input-pair sizing slip, made in the schematic and the layout alike, by the drawn comparator's decision row (3.71 ns at slow_cold), a slip in the DAC array script by the model's SNDR row (40.99 to 41.37 dB), and a slip in the control by the logic bench (65 failures).
+The sign-off verdicts of that run were SIGNOFF PASS for `signoff/caurel.toml` and for `signoff/comparator.toml`. All four planted faults are caught: a layout slip by the comparator's LVS, an input-pair sizing slip, made in the schematic and the layout alike, by the drawn comparator's decision row (3.71 ns at slow_cold), a slip in the DAC array script by the model's SNDR row (41.19 to 41.43 dB), and a slip in the control by the logic bench (65 failures).
 
 The drawn comparator is 13.95 x 21.85 um (307 um2). Its layout is in doc/comparator_layout.png, and the project's own script finds its farthest N+ area 6.4 um from a substrate tie (LU.b allows 20 um). The datasheet (doc/datasheet.rst) gives the pins, the power split, the wake-up time and the model's spectrum, SNDR against offset and transfer curve.
 
@@ -109,6 +114,6 @@ Other tools: ngspice 45 with XSPICE d_cosim, Verilator 5 (through ngspice's vlng
 
 ## CPU time
 
-In the sign-off run of commit b99e36c on 8 cores the whole `.ci/run` took 25.1 min of wall time and 132 min of CPU (23.9 min and 126 min for commit 54fc491, with the same figures). A clean clone of commit e64b443 with nothing beside it took 24.0 min and 130 min of CPU, and gave SIGNOFF PASS on both configurations with the lock check not applicable. Each run is one ngspice thread. In the run of commit 3a9338a, with every core busy, the runs took, in wall time: convert 10.5 to 12.4 min, ripple about 12 min, agreement (the convert deck again and the model's block runs) 9.3 to 11.1 min, the model bench about 3 min, the 30 offset samples 16 min in all, the four decision runs 5.4 min in all, the flow 1.6 min and the logic benches under a second. The faults of `signoff/caurel.toml` took 2.9 min in the run of b99e36c, and the drawn comparator's configuration with its two faults about 0.5 min. On a machine with 2 cores the same run needs at least 66 min. The whole-converter benches and the agreement are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30.
+In the sign-off run of commit e5ce994 on 8 cores, in a clean clone with the shared folder beside it and an empty environment, the whole `.ci/run` took 22.1 min of wall time and 137 min of CPU. A clean clone of the same commit with nothing beside it took 23.1 min and 144 min of CPU, and gave SIGNOFF PASS on both configurations with the lock check not applicable. The CPU figure varies by about 5 % between runs of the same commit, so the margin to the 150 minutes that CI allows is small. Each run is one ngspice thread. The DAC's gate buffers made every whole-converter run about a fifth slower (convert at typical: 384 s of CPU before, 465 s after, side by side), and the recovery bench adds about 15 CPU-minutes for its three corners. The faults of `signoff/caurel.toml` took 3.2 min and those of the drawn comparator 0.2 min. On a machine with 2 cores the same run needs at least 69 min. The whole-converter benches and the agreement are given 40 min each in `signoff/caurel.toml`, above signoff's default of 30, and the recovery bench 20 min.
 
 There is no feedback amplifier and no self-biased block in the macro, so no stability or start-up row applies.
