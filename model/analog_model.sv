@@ -16,6 +16,8 @@ module caurel_analog_model (
   localparam int  SIDES = 2;            // 0 is the P array, 1 the N array
   localparam int  HALVES = 16;          // a6..a0 in slots 0 to 6, b6..b0 in 7 to 13, dummy_a, dummy_b
   localparam real VX_RATIO = 0.70;
+  localparam real BOLTZMANN = 1.380649e-23;   // J/K
+  localparam real ZERO_CELSIUS = 273.15;      // K
 
   // An input that has changed at intervals of at most this up to the sampling instant is
   // fitted as a waveform. One held for longer is taken as constant, so a DC input is
@@ -45,11 +47,13 @@ module caurel_analog_model (
   real track_tau_ns;
   real track_tau2_ns_per_v2;
   real track_tau4_ns_per_v4;
+  real temperature_c;
   real units [HALVES];
 
   // DAC STATE
   real capacitance [SIDES][HALVES];    // fF
   real sampled_bottom [SIDES];         // every bottom plate of a side holds the same level
+  real sampled_noise [SIDES];          // kT/C of the top plate, V
 
   // SAMPLING INSTANT, KEPT FOR TRACES
   real sample_time = -1.0;
@@ -216,6 +220,7 @@ module caurel_analog_model (
     track_tau_ns          = parameter_value["track_tau_ns"];
     track_tau2_ns_per_v2  = parameter_value["track_tau2_ns_per_v2"];
     track_tau4_ns_per_v4  = parameter_value["track_tau4_ns_per_v4"];
+    temperature_c         = require_at_least("temperature_c", -ZERO_CELSIUS, 1'b1);
 
     total_units = 0.0;
     for (int slot = 0; slot < HALVES; slot++) begin
@@ -271,6 +276,7 @@ module caurel_analog_model (
     key_names.push_back("track_tau_ns");
     key_names.push_back("track_tau2_ns_per_v2");
     key_names.push_back("track_tau4_ns_per_v4");
+    key_names.push_back("temperature_c");
 
     if (!$value$plusargs("params=%s", parameter_path))
       $fatal(1, "model: no parameter file given (+params=FILE)");
@@ -364,6 +370,16 @@ module caurel_analog_model (
     sampled_bottom[0] = common_mode + 0.5 * stored;
     sampled_bottom[1] = common_mode - 0.5 * stored;
 
+    // The top switch opens first and leaves each top plate with the thermal charge of its
+    // capacitance: kT/C in voltage, with C the side's whole top-plate capacitance. The bottom
+    // switches open after it and add nothing, since the floating top plate keeps its charge.
+    for (int side = 0; side < SIDES; side++) begin
+      sampled_noise[side] = 0.0;
+      if (noise_on)
+        sampled_noise[side] = $sqrt(BOLTZMANN * (temperature_c + ZERO_CELSIUS)
+                                    / (top_capacitance(side) * 1.0e-15)) * gaussian(noise_state);
+    end
+
     sample_time = now;
     input_at_sample = input_level;
     slope_at_sample = input_slope;
@@ -383,17 +399,21 @@ module caurel_analog_model (
     return slot == 14 ? vref : 0.0;
   endfunction
 
+  function automatic real top_capacitance(int side);
+    real total;
+    total = top_parasitic_ff;
+    for (int slot = 0; slot < HALVES; slot++) total += capacitance[side][slot];
+    return total;
+  endfunction
+
   // Charge on the floating top plate is conserved from the sampling instant.
   function automatic real plate(int side);
-    real charge, total;
+    real charge;
     if (SAMPLE || samples_taken == 0) return VX_RATIO * vref;
     charge = 0.0;
-    total = top_parasitic_ff;
-    for (int slot = 0; slot < HALVES; slot++) begin
+    for (int slot = 0; slot < HALVES; slot++)
       charge += capacitance[side][slot] * (bottom_level(side, slot) - sampled_bottom[side]);
-      total += capacitance[side][slot];
-    end
-    return VX_RATIO * vref + charge / total;
+    return VX_RATIO * vref + charge / top_capacitance(side) + sampled_noise[side];
   endfunction
 
   always @(negedge SAMPLE) take_sample();

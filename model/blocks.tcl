@@ -181,6 +181,14 @@ dict set parameters top_parasitic_ff $top_parasitic
 set array_ff [expr {[tcl::mathop::+ {*}[dict values $counts]] * [dict get $parameters unit_ff]}]
 dict set figures model_attenuation [expr {$array_ff / ($array_ff + $top_parasitic)}]
 
+# SAMPLED THERMAL NOISE
+# The model draws kT/C on each top plate at the corner's temperature. Printed here as the rms
+# difference at the plates, and referred to the input through the attenuation.
+dict set parameters temperature_c $env(SIGNOFF_TEMP)
+set plate_ktc [expr {sqrt(2 * $fits::boltzmann * ($env(SIGNOFF_TEMP) + 273.15) / (($array_ff + $top_parasitic) * 1e-15))}]
+dict set figures ktc_plate_uv [expr {$plate_ktc * 1e6}]
+dict set figures ktc_input_uv [expr {$plate_ktc * 1e6 * ($array_ff + $top_parasitic) / $array_ff}]
+
 # OFFSET
 # The trim search of the offset bench, on this corner's netlist and without mismatch.
 block_folder offset

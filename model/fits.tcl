@@ -10,6 +10,7 @@ namespace eval fits {
         units_b6 units_b5 units_b4 units_b3 units_b2 units_b1 units_b0
         units_dummy_a units_dummy_b
         top_parasitic_ff track_offset_mv track_tau_ns track_tau2_ns_per_v2 track_tau4_ns_per_v4
+        temperature_c
     }
     variable halves {a6 a5 a4 a3 a2 a1 a0 b6 b5 b4 b3 b2 b1 b0 dummy_a dummy_b}
 }

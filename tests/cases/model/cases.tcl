@@ -271,6 +271,18 @@ report noise_same_seed [expr {[llength $noisy] == 1000 && $again eq $noisy}] "th
 set other [convert noise_other_seed noise.params $inputs {+seed=2}]
 report noise_other_seed [expr {[llength $other] == 1000 && $other ne $noisy}] "the codes are the same"
 
+# SAMPLED THERMAL NOISE
+# kT/C alone at 27 C on 625.5 fF a side gives 115.1 uV rms of plate difference; an input one
+# sigma above the transition of code 128 reads 128 in 84.1 % of the conversions.
+set ktc_sigma [expr {sqrt(2 * 1.380649e-23 * 300.15 / 625.5e-15)}]
+set inputs [lrepeat 1000 [expr {$ktc_sigma / $ideal_k}]]
+set sampled [convert ktc ktc.params $inputs]
+set high [count_of $sampled 128]
+set low [count_of $sampled 127]
+report ktc_fraction [expr {[llength $sampled] == 1000 && abs($high - 841) <= 35 && $high + $low == 1000}] \
+    "$high of [llength $sampled] codes read 128 and $low read 127, expected 841 +- 35 and the rest 127"
+dc_case ktc_off ktc.params $inputs [lrepeat 1000 128] {+noise=0}
+
 # MISMATCH
 # 10 % units move some centres off their codes, and the same seed draws the same array.
 set drawn [convert mismatch large_mismatch.params $centre_inputs]
@@ -307,6 +319,7 @@ failing_case empty_file [with_params empty.params] "lacks the key 'offset_mv'"
 failing_case fractional_count [with_params fractional_count.params] "is not a whole count"
 failing_case zero_unit [with_params zero_unit.params] "unit_ff = 0 is out of range"
 failing_case garbled_switch [concat [with_params ideal.params] +noise=2] "+noise must be 0 or 1"
+failing_case below_absolute_zero [with_params below_absolute_zero.params] "temperature_c = -274 is out of range"
 failing_case garbled_offset [concat [with_params ideal.params] +offset_mv=7.5mV] "+offset_mv is not a decimal number"
 
 set garbled_dc [file join $work garbled.dc]
