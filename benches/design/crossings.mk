@@ -1,4 +1,4 @@
-.PHONY: crossings mismatch wakeup supply-order plate-offset recovery
+.PHONY: crossings mismatch wakeup supply-order plate-offset recovery ripple-transitions sndr-transistors sndr-compare
 
 # WHOLE-CONVERTER MISMATCH
 # Five fixed-seed samples of ripple and convert at typical, run side by side on three and two cores.
@@ -112,3 +112,48 @@ recovery: all | build/design
 	  grep -E '^[a-z_]+ = ' $$log 2>/dev/null | tr '\n' ' ' | sed "s/^/recovery $$corner: /"; echo; \
 	  grep -q '^pd_current_ua = [0-9]' $$log 2>/dev/null || status=1; \
 	done; exit $$status
+
+# RIPPLE ON A CODE TRANSITION
+# The ripple deck with the input on the transition 252 to 253 and on 127 to 128, as a bisection
+# without ripple finds it in each run, on five fixed-seed mismatch samples at fast_hot_low_vdd and
+# slow_cold, RIPPLE_CORES runs at a time.
+RIPPLE_RUNS := build/design/ripple_transition
+RIPPLE_CORES ?= 4
+
+ripple-transitions: all
+	rm -rf $(RIPPLE_RUNS) && mkdir -p $(RIPPLE_RUNS)
+	@status=0; TIMEFORMAT="ripple_transition: wall %R s, cpu %U s"; \
+	time signoff sim benches/design/design.toml ripple_transition --corner fast_hot_low_vdd,slow_cold \
+	  --samples 5 --at upper=128,253 -j $(RIPPLE_CORES) --out $(RIPPLE_RUNS) > $(RIPPLE_RUNS).log 2>&1 || status=1; \
+	{ for folder in $(RIPPLE_RUNS)/spec/ripple_transition/*; do \
+	  log=$$folder/run.log; run=$$(basename $$folder); \
+	  if ! grep -q '^mean_code = ' $$log 2>/dev/null; then \
+	    echo "$$run: failed: $$(grep -h '^ripple_transition: ' $$log 2>/dev/null) (see $$log)"; status=1; continue; fi; \
+	  echo "$$run: $$(grep -E '^(transition_lsb|spread_codes|mean_code) = ' $$log | tr -s ' ' | tr '\n' ' ')codes $$(grep -E '^code_[0-9]+ = ' $$log | sed 's/.* = //' | tr '\n' ' ')"; \
+	done; } > $(RIPPLE_RUNS).txt; cat $(RIPPLE_RUNS).txt; exit $$status
+
+# SNDR ON TRANSISTORS
+# 128 conversions of bin 63 through the whole converter with the extracted comparator, at typical
+# and slow_cold, as 16 segments of 8 conversions each starting from reset, SNDR_CORES runs at a
+# time. sndr-compare then joins the segments into one record and runs the real-number model on
+# the same sampling instants and record length.
+SNDR_RUNS := build/design/sndr_transistors
+SNDR_CORES ?= 3
+SNDR_CORNERS := typical slow_cold
+SNDR_SEGMENTS := $(shell seq -s , 0 15)
+
+sndr-transistors: all
+	rm -rf $(SNDR_RUNS) && mkdir -p $(SNDR_RUNS)
+	@status=0; TIMEFORMAT="sndr_segment: wall %R s, cpu %U s"; \
+	time signoff sim benches/design/design.toml sndr_segment --corner $(subst $(space),$(comma),$(SNDR_CORNERS)) \
+	  --at segment=$(SNDR_SEGMENTS) -j $(SNDR_CORES) --out $(SNDR_RUNS)/segments > $(SNDR_RUNS)/segments.log 2>&1 || status=1; \
+	$(MAKE) --no-print-directory sndr-compare || status=1; exit $$status
+
+sndr-compare: model
+	@status=0; TIMEFORMAT="model: wall %R s, cpu %U s"; \
+	time signoff sim signoff/caurel.toml model --corner $(subst $(space),$(comma),$(SNDR_CORNERS)) -j 2 \
+	  --out $(SNDR_RUNS)/model > $(SNDR_RUNS)/model.log 2>&1 || status=1; \
+	{ for corner in $(SNDR_CORNERS); do \
+	  python3 benches/design/sndr_record.py $(SNDR_RUNS)/segments/spec/sndr_segment $$corner \
+	    --params $(SNDR_RUNS)/model/spec/model/$$corner/params.txt --out $(SNDR_RUNS)/$$corner || status=1; \
+	done; } > $(SNDR_RUNS).txt; cat $(SNDR_RUNS).txt; exit $$status
