@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists dac-array cosim control-smoke switch-sweep sampling kickback figure-cases test convert clean datasheet-plots
+.PHONY: all netlists dac-array cosim control-smoke switch-sweep sampling kickback figure-cases test convert clean datasheet-plots results results-test
 
 all: netlists dac-array cosim layout model logic
 
@@ -111,7 +111,7 @@ figure-cases:
 	tclsh tests/figure_cases.tcl
 
 # SIGN-OFF
-test: all figure-cases rules-test rules model-test logic-test fits-test sndr-test flow-test
+test: all figure-cases rules-test rules model-test logic-test fits-test sndr-test flow-test results-test
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 convert: all
@@ -119,6 +119,19 @@ convert: all
 
 clean:
 	rm -rf build
+
+# RESULTS TABLES
+# Outside CI: doc/results/ and the README's results from the sign-off run of a clean clone,
+# SIGNOFF_CLONE, and from the design runs' logs in build/design, which simulated the circuits of
+# DESIGN_COMMIT.
+DESIGN_COMMIT ?= $(shell git rev-parse --short HEAD)
+results:
+	@test -n "$(SIGNOFF_CLONE)" || { echo "give SIGNOFF_CLONE, the root of a clone that ran bash .ci/run"; exit 1; }
+	python3 doc/results.py --signoff $(SIGNOFF_CLONE) --design build/design --design-commit $(DESIGN_COMMIT)
+
+# No cache or bytecode is left in the work tree.
+results-test:
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/cases/results
 
 # DATASHEET PLOTS
 # Outside CI, from the typical run of the model bench, which must be made first:
