@@ -116,6 +116,7 @@ def signoff_rows(run):
     """(figure, limit, three corner cells, source) in the order of the results table."""
     model = {corner: run.log("model", corner, "command.log") for corner in CORNERS}
     convert = run.log("convert", "typical")
+    recovery = {corner: run.log("recovery", corner, "post.log") for corner in CORNERS}
     logic = read_text(os.path.join(run.build, "caurel", "spec", "logic", "typical", "command.log"))
     checks = re.search(r"logic bench: (\d+) checks", logic)
     if not checks:
@@ -165,8 +166,10 @@ def signoff_rows(run):
          "255, 0, at most 1 LSB (project)",
          [f"{run.value('overrange_high', c):.0f}, {run.value('overrange_low', c):.0f}, "
           f"{run.value('overrange_recovery', c):.0f} LSB" for c in CORNERS], "schematic"),
-        ("Analog current with PD asserted", "at most 5 uA (project)",
-         per_corner(run, "power_down_current", 2, " uA"), "schematic"),
+        ("Analog current with PD asserted (of which the clock buffer)", "at most 5 uA (project)",
+         [f"{number(run.value('power_down_current', c), 2)} uA "
+          f"({number(need(recovery[c], 'pd_clock_buffer_ua', f'recovery run at {c}'), 2)})" for c in CORNERS],
+         "schematic"),
         ("DECISION at the end of power-down; first code after release", "at most 0.108 V; 1 LSB (project)",
          [f"{run.value('power_down_latch_reset', c) * 1e6:.1f} uV; {run.value('power_down_recovery', c):.0f} LSB"
           for c in CORNERS], "schematic"),

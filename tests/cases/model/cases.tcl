@@ -259,13 +259,21 @@ dc_case fast_decision ideal.params $inputs {255 127 0 127 0 128 255 128}
 proc count_of {codes value} {
     return [llength [lsearch -all -exact $codes $value]]
 }
+# Converts 1000 inputs one sigma of plate difference above that transition, checks that 84.1 %
+# read 128, and returns the codes.
+proc fraction_case {name params sigma_v} {
+    global ideal_k
+    set inputs [lrepeat 1000 [expr {$sigma_v / $ideal_k}]]
+    set codes [convert $name $params $inputs]
+    set high [count_of $codes 128]
+    set low [count_of $codes 127]
+    report ${name}_fraction [expr {[llength $codes] == 1000 && abs($high - 841) <= 35 && $high + $low == 1000}] \
+        "$high of [llength $codes] codes read 128 and $low read 127, expected 841 +- 35 and the rest 127"
+    dc_case ${name}_off $params $inputs [lrepeat 1000 128] {+noise=0}
+    return $codes
+}
+set noisy [fraction_case noise noise.params 1.0e-3]
 set inputs [lrepeat 1000 [expr {1.0e-3 / $ideal_k}]]
-set noisy [convert noise noise.params $inputs]
-set high [count_of $noisy 128]
-set low [count_of $noisy 127]
-report noise_fraction [expr {[llength $noisy] == 1000 && abs($high - 841) <= 35 && $high + $low == 1000}] \
-    "$high of [llength $noisy] codes read 128 and $low read 127, expected 841 +- 35 and the rest 127"
-dc_case noise_off noise.params $inputs [lrepeat 1000 128] {+noise=0}
 set again [convert noise_same_seed noise.params $inputs]
 report noise_same_seed [expr {[llength $noisy] == 1000 && $again eq $noisy}] "the codes differ"
 set other [convert noise_other_seed noise.params $inputs {+seed=2}]
@@ -274,14 +282,7 @@ report noise_other_seed [expr {[llength $other] == 1000 && $other ne $noisy}] "t
 # SAMPLED THERMAL NOISE
 # kT/C alone at 27 C on 625.5 fF a side gives 115.1 uV rms of plate difference; an input one
 # sigma above the transition of code 128 reads 128 in 84.1 % of the conversions.
-set ktc_sigma [expr {sqrt(2 * 1.380649e-23 * 300.15 / 625.5e-15)}]
-set inputs [lrepeat 1000 [expr {$ktc_sigma / $ideal_k}]]
-set sampled [convert ktc ktc.params $inputs]
-set high [count_of $sampled 128]
-set low [count_of $sampled 127]
-report ktc_fraction [expr {[llength $sampled] == 1000 && abs($high - 841) <= 35 && $high + $low == 1000}] \
-    "$high of [llength $sampled] codes read 128 and $low read 127, expected 841 +- 35 and the rest 127"
-dc_case ktc_off ktc.params $inputs [lrepeat 1000 128] {+noise=0}
+fraction_case ktc ktc.params [expr {sqrt(2 * 1.380649e-23 * 300.15 / 625.5e-15)}]
 
 # MISMATCH
 # 10 % units move some centres off their codes, and the same seed draws the same array.

@@ -60,6 +60,8 @@ def signoff_tree(root):
           "ilogic              =  2.121744e-06\niloads              =  2.193636e-06\n"
           "ivref               =  -7.392903e-06\npower_mw = 0.0222149\n")
     write(build / "caurel" / "spec" / "logic" / "typical" / "command.log", "logic bench: 571 checks\nfailures = 0\n")
+    for corner, share in zip(CORNERS, (1.49362, 1.31, 1.92)):
+        write(build / "caurel" / "spec" / "recovery" / corner / "post.log", f"pd_clock_buffer_ua = {share}\n")
 
 
 def design_logs(folder, ripple_runs=20):
@@ -108,6 +110,7 @@ def test_tables_written(tree):
     assert "22.2 uW (VDD 14.8, VREF 7.4)" in signoff
     assert "0 failures in 571 checks, 0 outputs" in signoff
     assert "131 uV rms" in signoff
+    assert "     - 2.51 uA (1.49)\n" in signoff
     readme = (tree / "README.md").read_text()
     assert "| signoff/comparator.toml | slip | pass: caught by spec:sndr: 41.2 dB |" in readme
     assert "old table" not in readme and readme.endswith(f"{END}\n\nRest.\n")
