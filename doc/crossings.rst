@@ -338,6 +338,45 @@ Budget                    2.5      0.5          0.2
 The decision row at 85 C (``decision_time_slow_hot``) adds 85 C to each of these corners and
 reads at most 1.440 ns.
 
+Ripple on a code transition
+---------------------------
+
+The ripple row holds its input at the centre of code 128, 3.5 mV at the plate from either
+transition, in a netlist without mismatch, where ripple on VDD is purely common mode (design
+review A3). This design run places the input on a transition instead, under mismatch::
+
+    make ripple-transitions
+
+It runs ``signoff sim benches/design/design.toml ripple_transition --corner
+fast_hot_low_vdd,slow_cold --samples 5 --at upper=128,253 -j 4``: the deck
+``benches/design/ripple_transition.sp`` on five fixed-seed mismatch samples at each corner, for
+the transition 127 to 128 (ideally at 0 V) and 252 to 253 (ideally at 125 LSB), with the drawn
+comparator's extraction and the other blocks' schematics. Each run first finds its transition
+without ripple: a bisection of five steps over the ideal transition plus and less 2 LSB, each
+step one conversion after reset, leaves a bracket of 1/8 LSB, and the input goes to its
+middle. The same run then repeats the ripple row's twelve conversions with 40 mVpp of 1.1 MHz
+on VDD. The 20 runs took 82 min of wall time on four cores and 322 min of CPU, on the
+circuits of commit 3d3f7ee with the deck of commit 0d543b4. The summary file that the table
+is generated from was written from the run folders by the target's own loop after the runs,
+and its lines are those that the target printed.
+
+.. include:: results/ripple_transitions.rst
+
+No run failed, and no run spread its codes over more than two neighbouring codes (the ripple
+row's limit is a spread of 2). Near full scale at fast_hot_low_vdd, two samples of five mix
+252 and 253 within the twelve conversions: there the ripple moves the decision across the
+transition, so under mismatch part of the ripple reaches the comparator as a difference, by
+less than a code. The other 18 runs read one code in all twelve conversions, on one side of
+the transition or the other. Their input sits within 1/16 LSB (0.5 mV at the input) of where
+the first conversion after reset found the transition. The later conversions' transition may
+lie a little elsewhere, since VX relaxes after the first tracking phase of a bench that starts
+with the bottoms at the start state (design review F2); that drift was not measured here, but
+samples 1 to 3 at fast_hot_low_vdd found the same bracket at mid-scale and still came out on
+different sides. A run that stays on one side therefore shows that
+the ripple's difference stayed below its distance to the transition, not that it is zero.
+The transitions found lie from -0.44 to +0.94 LSB from the ideal ones, mostly the comparator's
+offset under mismatch, which moves both transitions of a sample alike.
+
 Open
 ----
 

@@ -5,8 +5,12 @@ Caurel is an 8-bit, 4 MS/s fully differential SAR ADC hard macro on IHP SG13G2 (
 devices) for the readout channel of a sensor chip. It converts a 2.0 Vppd input around a 0.6 V
 common mode against a 1.0 V reference, in ten cycles of a 40 MHz clock, from the 1.2 V supply
 that it shares with the chip's logic. Supply noise reaches the comparator and the sampling
-switches only as common mode, and VREF feeds nothing but the DAC drivers with their gate
-buffers and the VX divider.
+switches as common mode, and VREF feeds nothing but the DAC drivers with their gate buffers and
+the VX divider. Device mismatch turns a small part of the common mode into a difference: with
+40 mVpp of 1.1 MHz on VDD and the input on the 252 to 253 transition, two of five mismatch
+samples mixed those two codes at ff, 1.08 V, 85 C, while no run at mid-scale or at slow_cold
+moved a code, and none spread over more than two codes (design run ``make
+ripple-transitions``, note on corner crossings, section Ripple on a code transition).
 
 The comparator is a StrongARM latch with no preamplifier and a NAND S-R latch. The sampling
 is bottom-plate, on a binary-weighted differential cap_cmim DAC of 256 units a side with
@@ -23,14 +27,29 @@ VDD, VSS    supply 1.2 V (1.08 to 1.32 V), shared with the chip's logic
 VREF        supply 1.0 V reference, drawn only by the DAC drivers, their gate buffers and the VX divider
 VINP, VINN  in     differential input, 2.0 Vppd full scale, 0.6 V common mode
 CLK         in     40 MHz, 50 % duty, ten cycles a conversion
-RST_N       in     reset of the control, active low, asserted asynchronously and released
-                   through a two-flop synchroniser
+RST_N       in     reset of the control, active low; asserted, it clears DOUT to 0 and VALID
+                   at once, and it is released through a two-flop synchroniser (see Latency)
 PD          in     power-down: the comparator clock stops, the S-R latch is reset, the inputs
-                   are tracked, and the conversion restarts at cycle 0 on release
-DOUT[7:0]   out    offset binary code, updated at the rising edge of cycle 0
-VALID       out    high for cycle 0 after each complete conversion, never for one cut by
-                   RST_N or PD
+                   are tracked, and DOUT and VALID are cleared as by RST_N; released, it has
+                   the latency of a reset release
+DOUT[7:0]   out    offset binary code of the last complete conversion, updated at rise 0 (the
+                   rising CLK edge that starts a conversion); 0 while RST_N is low or PD high
+                   and until the first VALID after their release
+VALID       out    high for the cycle after each rise 0 that ends a complete conversion, never
+                   for one cut by RST_N or PD
 =========== ====== ===========================================================================
+
+Latency
+-------
+
+Counting the rising CLK edges after RST_N rises or PD falls (the release between two edges),
+the synchroniser makes the third edge rise 0 of the first conversion. The input is tracked
+until the fifth edge (rise 2), its sampling instant, and the thirteenth edge raises the first
+VALID with that conversion's code on DOUT. Every later conversion takes ten cycles, so each code
+comes ten edges after the one before, 200 ns after its own sampling instant. The control's
+self-checking bench (the logic bench's sign-off row) checks the first VALID at the thirteenth
+edge after each of its resets and power-downs, and DOUT at 0 and VALID low from 10 ps after
+RST_N falls or PD rises until the release.
 
 Operating conditions
 --------------------
@@ -54,120 +73,22 @@ Results
 Every figure is tagged by its source: model (the real-number model with parameters from block
 runs on the transistors at the same corner), schematic (transistor netlists with estimated wire
 loads, the comparator extracted) or extracted (the drawn comparator's capacitance-only
-extraction). The limits are the specification's. The runs are:
+extraction). The table is generated from the sign-off run that its first line names, by
+``make results`` (``doc/results.py``); no figure in it is copied by hand.
 
-- sign-off: ``bash .ci/run`` in a clean clone of commit e5ce994 with the shared folder beside
-  it, which gave every figure of the table below,
-- plots: the model run ``signoff sim signoff/caurel.toml model --corner typical`` on the files
-  of commit 5732724, before the DAC drivers and the input switch were changed. Its SNDR at
-  typical was 49.66 dB against 49.68 dB now, and the plots were not made again.
+.. include:: results/signoff.rst
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 14 12 12 12
+The plots below come from an older model run, ``signoff sim signoff/caurel.toml model --corner
+typical`` on the files of commit 5732724, before the DAC drivers and the input switch were
+changed and before the model drew kT/C noise. Its SNDR at typical was 49.66 dB, and the plots
+were not made again.
 
-   * - Figure
-     - Limit
-     - typical
-     - slow_cold
-     - fast_hot
-     - Source, run
-   * - SNDR, 2.0 Vppd at 1.988 MHz, 1024 codes
-     - at least 46 dB (stretch 48)
-     - 49.68 dB
-     - 49.11 dB
-     - 49.67 dB
-     - model, sign-off
-   * - SFDR
-     -
-     - 65.3 dB
-     - 58.8 dB
-     - 68.1 dB
-     - model, sign-off
-   * - ENOB
-     -
-     - 7.96
-     - 7.87
-     - 7.96
-     - model, sign-off
-   * - SNDR at a 7.5 mV comparator offset
-     -
-     - 47.61 dB
-     - 47.23 dB
-     - 47.60 dB
-     - model, sign-off
-   * - Largest code error of eight DC inputs
-     - 1 LSB at typical, 2 LSB at every corner
-     - 0 LSB
-     - 0 LSB
-     - 0 LSB
-     - schematic, sign-off
-   * - Model against transistors, eight DC inputs
-     - at most 1 LSB
-     - 0 LSB
-     - 0 LSB
-     - 0 LSB
-     - model and schematic, sign-off
-   * - Code spread, 40 mVpp of 1.1 MHz on VDD, twelve conversions
-     - at most 2 codes
-     - 0
-     - 0
-     - 0
-     - schematic, sign-off
-   * - Comparator offset, untrimmed, one sigma of 30 samples
-     - at most 6 mV (stretch 3)
-     - 2.09 mV
-     -
-     -
-     - extracted, sign-off
-   * - Decision time at 1 mV, loaded by a flip-flop input
-     - at most 2.5 ns
-     - 1.03 ns
-     - 1.53 ns (1.71 ns at 85 C)
-     - 0.85 ns
-     - extracted, sign-off
-   * - Drawn comparator alone: DRC, LVS, decision time at 1 mV
-     - no error, match, at most 2.5 ns
-     - 1.04 ns
-     - 1.54 ns
-     - 0.85 ns
-     - extracted, sign-off (comparator configuration)
-   * - Comparator noise, input-referred (estimate)
-     -
-     - 0.25 mV rms
-     - 0.20 mV rms
-     - 0.29 mV rms
-     - extracted, sign-off (model's block run)
-   * - Analog and reference power, 4 MS/s
-     - at most 0.4 mW with the logic
-     - 22.2 uW
-     -
-     -
-     - schematic, sign-off
-   * - Control power, routed, 40 MHz
-     - at most 0.4 mW
-     - 120.6 uW
-     -
-     -
-     - routed block, sign-off
-   * - Control setup and hold slack, slow and fast Liberty, 5 % derate
-     - at least 0
-     - 0.329 and 0.125 ns
-     -
-     -
-     - routed block, sign-off
-   * - Control detailed-route and antenna violations
-     - none
-     - 0
-     -
-     -
-     - routed block, sign-off
-   * - Control's self-checking bench, reset test
-     - no failure, no unknown output
-     - 0 of 571 checks, 0 outputs
-     -
-     -
-     - logic, sign-off
+The SNDR is also measured once on transistors, with the extracted comparator, beside the model
+on the same sampling instants: 128 conversions of a 2.0 Vppd tone at 1.969 MHz, a design run
+outside CI. The transistors read a few tenths of a dB below the model, mostly from a larger
+third harmonic (note on the real-number model, section SNDR on transistors):
+
+.. include:: results/transistor_sndr.rst
 
 Area
 ----
@@ -180,18 +101,9 @@ cells, more than the 2259 um2 that the floorplan assumed (see the note on the ma
 Power
 -----
 
-At typical and 4 MS/s:
-
-======================================= =========== =====================================
-Part                                    Power (uW)  Source
-======================================= =========== =====================================
-Analog blocks from VDD                  14.8        schematic, convert bench, sign-off
-Reference current from VREF             7.4         schematic, convert bench, sign-off
-Conversion control                      120.6       routed block, flow bench, sign-off
-Total                                   142.8       at most 400 (specification)
-======================================= =========== =====================================
-
-The analog figure excludes the control's supply branch, whose current in the convert bench is
+The results table gives the power at typical and 4 MS/s: the analog blocks from VDD and the
+reference current from VREF (convert bench), the routed control (flow bench) and their sum,
+against the specification's 0.4 mW. The analog figure excludes the control's supply branch, whose current in the convert bench is
 that of the co-simulation's output buffers and not of a synthesised control, and the bench's
 output-load flip-flops. The reference current includes the DAC's gate buffers, which are
 supplied from VREF.
@@ -210,9 +122,8 @@ below.
 Power-down
 ----------
 
-With PD asserted and CLK running, the analog blocks draw 2.5 uA at typical, 2.2 uA at slow_cold
-and 3.3 uA at fast_hot (recovery bench, schematic, sign-off, limit 5 uA). Of this,
-about 1 uA is the VX divider on VREF, which stays on so that the top plates remain at VX, and
+With PD asserted and CLK running, the analog blocks draw the current of the results table
+(recovery bench, the project's limit 5 uA). Of this, about 1 uA is the VX divider on VREF, which stays on so that the top plates remain at VX, and
 about 1.5 uA is the clock buffer, which keeps clocking the control. The S-R latch is held reset
 (DECISION low), and the first code after PD is released is within 1 LSB.
 
@@ -220,22 +131,23 @@ Supply order
 ------------
 
 The pull-up PMOS of the DAC drivers and their gate buffers sit in wells on VREF, but the input
-switches' PMOS and the phase generator sit in wells on VDD. With VDD's source held at 0 V:
+switches' PMOS and the phase generator sit in wells on VDD. The supply-order design run
+(``make supply-order``, schematic, typical and fast_hot) holds VDD's source at 0 V through
+1 ohm, or leaves the rail unpowered (1 Mohm to ground and 100 pF), and brings up VREF at 1.0 V
+and the input at its full-scale peak (VINP at 1.1 V, VINN at 0.1 V), alone and together; the
+last case has VDD up, SAMPLE high and VREF at 0 V. Currents are averages over the last 100 ns
+of a 400 ns run:
 
-- VREF alone at 1.0 V drives 1.1 mA (typical) to 2.3 mA (fast_hot) through the pull-ups and
-  the input switches into inputs held at 0 V, and 6 to 27 uA into the VDD rail.
-- VREF with a full-scale input (VINP at 1.1 V, VINN at 0.1 V) drives 4.1 mA (typical) to
-  5.8 mA (fast_hot) into the VDD rail.
-- With the rail unpowered (1 Mohm to ground and 100 pF), they lift it to 0.35 V (typical) and
-  0.45 V (fast_hot).
+.. include:: results/supply_order.rst
 
-With VDD up and VREF still at 0 V, the input switches track a full-scale input onto the bottom
-plates, whose pull-up drains then forward-bias into their wells on VREF: 1.1 mA (typical) to
-1.6 mA (fast_hot) flows from the inputs into the VREF pin, which rises to 57 to 78 mV.
+With VDD held at 0 V, VREF and a full-scale input drive milliamperes into the VDD rail through
+the forward-biased junctions of the p+ on VREF and on the inputs in wells tied to VDD, and with
+the rail unpowered they lift it by a few hundred millivolts. With VDD up and VREF at 0 V the
+input switches track the input onto the bottom plates, whose pull-up drains then forward-bias
+into their wells on VREF, so current flows from the inputs into the VREF pin.
 
 VREF and VINP, VINN must therefore never rise more than 0.3 V above VDD, and VINP, VINN never
-more than 0.3 V above VREF, in power-up as in power-down. The figures come from the supply-order design run (``make supply-order``) on the
-schematic at typical and fast_hot.
+more than 0.3 V above VREF, in power-up as in power-down.
 
 Wake-up
 -------
@@ -280,6 +192,9 @@ Limitations
   coupling of its routes into the top plates is not simulated.
 - The comparator noise is a ``.noise`` estimate of a copy held in integration, because
   ngspice has no periodic noise analysis.
-- At the crossing ff, 1.08 V, 85 C the DAC drivers are unbalanced, and the convert bench there
-  reads code 2 as 3 (within the specification's 2 LSB).
-- At slow_cold the model's lag law leaves 0.71 mV rms of the track error unexplained.
+- At the crossings ff, 1.08 V, 85 C and sf, 1.08 V, 85 C the end-of-range plate offset misses
+  its 0.3 mV budget (the note on corner crossings, section Ends of the range); the convert
+  bench at ff, 1.08 V, 85 C reads all eight codes exact.
+- At slow_cold the model's lag law leaves part of the track error unexplained (the track fit
+  residual in the model note's parameter table), so its slow_cold SNDR is somewhat
+  optimistic.

@@ -160,72 +160,11 @@ switching in power-down, though no such fault has been run against it.
 Measured figures
 ----------------
 
-From the sign-off run of commit e5ce994 (``bash .ci/run`` in a clean clone), schematic with the
-comparator extracted:
+The rows' figures at typical, slow_cold and fast_hot are in the results table, generated from
+the sign-off run that it names (datasheet, section Results), with the clock buffer's share of
+the power-down current beside that current:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow_cold
-     - fast_hot
-     - Limit
-   * - cm_min_v (V)
-     - 0.6314
-     - 0.6270
-     - 0.6362
-     - at least 0.5
-   * - cm_max_v (V)
-     - 0.6518
-     - 0.6487
-     - 0.6564
-     - at most 0.7
-   * - order_ps
-     - 264.4
-     - 435.5
-     - 161.5
-     - at least 50
-   * - release_ps
-     - 53.5
-     - 115.8
-     - 62.0
-     - at least 50
-   * - overrange_high_code
-     - 255
-     - 255
-     - 255
-     - at least 255
-   * - overrange_low_code
-     - 0
-     - 0
-     - 0
-     - at most 0
-   * - overrange_next_error_lsb
-     - 0
-     - 0
-     - 0
-     - at most 1
-   * - pd_decision_v (V)
-     - 3.3e-7
-     - 1.9e-8
-     - 1.25e-5
-     - at most 0.108
-   * - pd_current_ua
-     - 2.51
-     - 2.24
-     - 3.31
-     - at most 5
-   * - of which the clock buffer (uA)
-     - 1.49
-     - 1.31
-     - 1.92
-     -
-   * - pd_next_error_lsb
-     - 0
-     - 0
-     - 0
-     - at most 1
+.. include:: results/signoff.rst
 
 The release row has the least margin, 3.5 ps at typical. Its thresholds are conservative, as
 said above, and DRIVE_B, which carries the pull-ups' enable gates of both arrays, is the last

@@ -171,7 +171,7 @@ def signoff_rows(run):
           f"({number(need(recovery[c], 'pd_clock_buffer_ua', f'recovery run at {c}'), 2)})" for c in CORNERS],
          "schematic"),
         ("DECISION at the end of power-down; first code after release", "at most 0.108 V; 1 LSB (project)",
-         [f"{run.value('power_down_latch_reset', c) * 1e6:.1f} uV; {run.value('power_down_recovery', c):.0f} LSB"
+         [f"{run.value('power_down_latch_reset', c) * 1e6:.3g} uV; {run.value('power_down_recovery', c):.0f} LSB"
           for c in CORNERS], "schematic"),
         ("Analog and reference power, 4 MS/s", "at most 0.4 mW with the logic",
          typical_only(f"{number(run.value('power_analog', 'typical') * 1e3, 1)} uW "
