@@ -111,6 +111,7 @@ def test_tables_written(tree):
     assert "0 failures in 571 checks, 0 outputs" in signoff
     assert "131 uV rms" in signoff
     assert "     - 2.51 uA (1.49)\n" in signoff
+    assert "     - 0.33 uV; 0 LSB\n     - 0.019 uV; 0 LSB\n     - 12.5 uV; 0 LSB\n" in signoff
     readme = (tree / "README.md").read_text()
     assert "| signoff/comparator.toml | slip | pass: caught by spec:sndr: 41.2 dB |" in readme
     assert "old table" not in readme and readme.endswith(f"{END}\n\nRest.\n")
