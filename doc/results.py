@@ -303,7 +303,7 @@ def transistor_sndr_table(design, out, commit):
                      get("model_noise_mismatch_sndr_db") + " dB", get("codes_differing_from_model"),
                      get("largest_difference_lsb")])
     header = ["Corner", "Codes", "Transistors", "Model, no noise or mismatch", "Model, noise and mismatch",
-              "Codes that differ", "Largest difference (LSB)"]
+              "Codes unlike the noiseless model's", "Largest difference (LSB)"]
     write(os.path.join(out, "transistor_sndr.rst"), generated(path) + design_caption("sndr-transistors", commit)
           + rst_table(header, rows, [12, 8, 14, 16, 16, 12, 12]))
 
